@@ -277,44 +277,3 @@ C {lab_pin.sym} 1200 3170 0 0 {name=lr2a lab=zn}
 C {lab_pin.sym} 1200 3230 0 0 {name=lr2b lab=outn}
 C {lab_pin.sym} 1180 3200 0 0 {name=lr2c lab=vss}
 T {matches R1} 1260 3110 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS} -40 3400 0 0 0.3 0.3 {}
-C {capa.sym} 0 3600 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 3570 0 0 {name=lw3a lab=s1p}
-C {lab_pin.sym} 0 3630 0 0 {name=lw3b lab=vss}
-C {capa.sym} 200 3600 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 3570 0 0 {name=lw4a lab=s1n}
-C {lab_pin.sym} 200 3630 0 0 {name=lw4b lab=vss}
-C {capa.sym} 400 3600 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 3570 0 0 {name=lw5a lab=tail}
-C {lab_pin.sym} 400 3630 0 0 {name=lw5b lab=vss}
-C {capa.sym} 600 3600 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 3570 0 0 {name=lw6a lab=dcm}
-C {lab_pin.sym} 600 3630 0 0 {name=lw6b lab=vss}
-C {capa.sym} 800 3600 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 3570 0 0 {name=lw7a lab=dref}
-C {lab_pin.sym} 800 3630 0 0 {name=lw7b lab=vss}
-C {capa.sym} 1000 3600 0 0 {name=C8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 3570 0 0 {name=lw8a lab=ta}
-C {lab_pin.sym} 1000 3630 0 0 {name=lw8b lab=vss}
-C {capa.sym} 1200 3600 0 0 {name=C9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 3570 0 0 {name=lw9a lab=tb}
-C {lab_pin.sym} 1200 3630 0 0 {name=lw9b lab=vss}
-C {capa.sym} 1400 3600 0 0 {name=C10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 3570 0 0 {name=lw10a lab=zp}
-C {lab_pin.sym} 1400 3630 0 0 {name=lw10b lab=vss}
-C {capa.sym} 1600 3600 0 0 {name=C11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 3570 0 0 {name=lw11a lab=zn}
-C {lab_pin.sym} 1600 3630 0 0 {name=lw11b lab=vss}
-C {capa.sym} 1800 3600 0 0 {name=C12 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 3570 0 0 {name=lw12a lab=pfix}
-C {lab_pin.sym} 1800 3630 0 0 {name=lw12b lab=vss}
-C {capa.sym} 2000 3600 0 0 {name=C13 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 3570 0 0 {name=lw13a lab=outp}
-C {lab_pin.sym} 2000 3630 0 0 {name=lw13b lab=vss}
-C {capa.sym} 2200 3600 0 0 {name=C14 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 3570 0 0 {name=lw14a lab=outn}
-C {lab_pin.sym} 2200 3630 0 0 {name=lw14b lab=vss}
-C {capa.sym} 2400 3600 0 0 {name=C15 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 3570 0 0 {name=lw15a lab=fixs}
-C {lab_pin.sym} 2400 3630 0 0 {name=lw15b lab=vss}
-T {estimated wire loads, 5 fF on internal nodes and 15 fF on each output} 0 3700 0 0 0.2 0.2 {}
