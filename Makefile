@@ -4,7 +4,7 @@ CELLS   := ota_core feedback bias dac_ref trim_dac comp_preamp comp_latch
 NETLIST := build/netlist
 LOGIC   := build/logic
 
-.PHONY: all netlists logic test channel clean
+.PHONY: all netlists logic test channel mismatch crossings optable clean
 
 all: netlists logic
 
@@ -32,6 +32,26 @@ test: all
 
 channel: all
 	signoff sim signoff/tapvane.toml channel --corner tt --samples 0 --out build/channel
+
+# RECORDS OUTSIDE CI
+# Both write their table even when rows miss, because the misses are part
+# of the record. The table script fails when the run left no values.
+MISMATCH := signoff sim signoff/tapvane.toml channel cm_shift comparator startup --corner tt --samples 100 -j 6 --out build/mismatch
+CROSSING_CORNERS := slow_cold,fast_hot_low,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
+CROSSINGS := signoff sim benches/crossings.toml closed_loop dm_loop cm_loop cm_shift hd3 noise supply startup headroom_op dac_ref trim_range dac_dnl comparator channel --corner $(CROSSING_CORNERS) --samples 0 -j 6 --out build/crossings
+
+mismatch: all
+	$(MISMATCH) || echo "mismatch: rows missed, see the table"
+	tclsh scripts/report_table.tcl samples build/mismatch "Mismatch over 100 seeds" "$(MISMATCH)" > doc/mismatch.rst.new
+	mv doc/mismatch.rst.new doc/mismatch.rst
+
+crossings: all
+	$(CROSSINGS) || echo "crossings: rows missed, see the table"
+	tclsh scripts/report_table.tcl corners build/crossings "Crossings of the corner ranges" "$(CROSSINGS)" > doc/crossings.rst.new
+	mv doc/crossings.rst.new doc/crossings.rst
+
+optable: netlists
+	tclsh scripts/op_table.tcl
 
 clean:
 	rm -rf build

@@ -3,10 +3,24 @@
 * Iu (Rin + Rs), at tt. A code step moves two units (0.540 mV in the dac_ref
 * bench). The unit only sets code_nearest.
 .param unit=0.270m
-.param tone=10m ftone=250k ttone=18u
+.param tone=10m ftone=250k
 .param rsource=50
 .csparam tone={tone}
 .csparam unit={unit}
+
+* TIMELINE
+* Reset is released at 3 us and done rises at 17.5 us. The tone starts after
+* the code has been read, and its second period is correlated.
+.param ttone=20u
+.csparam twait_start=9.6u
+.csparam twait_stop=10.4u
+.csparam tdone_max=18.7u
+.csparam tafter_start=18.8u
+.csparam tafter_stop=19.8u
+.csparam tcode=19.5u
+.csparam tcorrelate_start=24u
+.csparam tcorrelate_stop=28u
+.csparam tstop=28.05u
 
 .include $ROOT/design/tapvane.spice
 .include $ROOT/benches/trim_sar.inc
@@ -48,7 +62,20 @@ bpins pins 0 v = (v(inp) - v(inn)) * sin(6.283185307 * {ftone} * (time - {ttone}
 .control
 set num_threads=1
 save difference product pins done d0 d1 d2 d3 d4 d5 en
-tran 2n 26.05u 0 10n
+tran 2n $&tstop 0 10n
+
+* WINDOWS
+* meas clips a window that runs past the end of the run, or returns 0 for
+* one wholly outside it, without an error, so every window is checked here.
+let tend = time[length(time) - 1]
+if twait_stop > tend or tafter_stop > tend or tcode > tend or tcorrelate_stop > tend
+  echo "error: a measurement window runs past the end of the run at $&tend s"
+  quit 1
+end
+if twait_start >= twait_stop or tafter_start >= tafter_stop or tcorrelate_start >= tcorrelate_stop
+  echo "error: a measurement window ends before it starts"
+  quit 1
+end
 
 * SEARCH
 let tdone = -1
@@ -57,7 +84,7 @@ if tdone < 0
   echo "error: done never rose"
   quit 1
 end
-if tdone > 16.7u
+if tdone > tdone_max
   echo "error: done rose too late for the tone"
   quit 1
 end
@@ -65,7 +92,7 @@ let code = 0
 let weight = 1
 foreach bit d0 d1 d2 d3 d4 d5
   let level = -1
-  meas tran level find v($bit) at=17.5u
+  meas tran level find v($bit) at=$&tcode
   if level < 0
     echo "error: no level on $bit"
     quit 1
@@ -82,14 +109,14 @@ end
 * the pins see Rin/(Rin + Rs) of the source, and the gain at the pins over 10
 * is the tone gain over 10 Rin/(Rin + Rs) with this corner's own Rin.
 let correlation = -1
-meas tran correlation integ v(product) from=22u to=26u
+meas tran correlation integ v(product) from=$&tcorrelate_start to=$&tcorrelate_stop
 let at_pins = -1
-meas tran at_pins integ v(pins) from=22u to=26u
+meas tran at_pins integ v(pins) from=$&tcorrelate_start to=$&tcorrelate_stop
 if at_pins <= 0
   echo "error: no tone at the input pins"
   quit 1
 end
-let gain = 2 * correlation / (tone * 4u)
+let gain = 2 * correlation / (tone * (tcorrelate_stop - tcorrelate_start))
 let gain_ratio = correlation / at_pins / 10
 if abs(gain_ratio - 1) > 0.03
   echo "error: tone gain $&gain is not within 3% of 10 Rin/(Rin + Rs)"
@@ -100,11 +127,18 @@ end
 
 * OFFSET BEFORE AND AFTER TRIM
 * During the wait the DAC sits at mid-code with the half unit on, which is
-* a net trim of half a unit; it is added back to give the untrimmed offset.
-let waiting = 0
-meas tran waiting avg v(difference) from=7.6u to=8.4u
-let after = 0
-meas tran after avg v(difference) from=16.8u to=17.8u
+* a net trim of half a unit, which is added back to give the untrimmed
+* offset. A failed meas keeps the old value, so both start at a level that
+* the output cannot reach.
+let unmeasured = 1e3
+let waiting = unmeasured
+meas tran waiting avg v(difference) from=$&twait_start to=$&twait_stop
+let after = unmeasured
+meas tran after avg v(difference) from=$&tafter_start to=$&tafter_stop
+if waiting = unmeasured or after = unmeasured
+  echo "error: no output offset measured before or after the search"
+  quit 1
+end
 let before_mv = 1e3 * (waiting / gain + unit / 2)
 let after_mv = 1e3 * abs(after / gain)
 let nearest = floor((before_mv / (1e3 * unit) + 62.5) / 2 + 0.5)

@@ -41,7 +41,6 @@ set num_threads=1
 * VOLTAGE INJECTION
 ac dec 40 1k 2g
 let vx1 = (v(xp) + v(xn))/2
-let ix1 = (i(vp) + i(vn))/2
 
 * CURRENT INJECTION
 alter vp ac = 0
@@ -49,13 +48,42 @@ alter vn ac = 0
 alter ip ac = 1
 alter in ac = 1
 ac dec 40 1k 2g
-let vx2 = (v(xp) + v(xn))/2
 let ix2 = (i(vp) + i(vn))/2
 let vx1 = ac1.vx1
-let ix1 = ac1.ix1
 
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt vx1 ix1 vx2 ix2
+* LOOP GAIN
+* Middlebrook's double injection, from the probed node in the voltage run
+* (vx1) and the current from the driver in the current run (ix2).
+if vecmin(mag(vx1)) = 0 or vecmin(mag(ix2)) = 0
+  echo "error: an injection left the probed node unmoved"
+  quit 1
+end
+let tv = -(1 + vx1)/vx1
+let ti = -ix2/(1 + ix2)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let tloop_db = db(tloop)
+let tloop_phase = cph(tloop)*180/pi
+if tloop_db[0] <= 0
+  echo "error: loop gain below 1 at the lowest frequency"
+  quit 1
+end
+if abs(tloop_phase[0]) > 45
+  echo "error: loop gain at the lowest frequency is not that of a negative feedback loop"
+  quit 1
+end
+
+* CROSSING
+let ugf = -1
+meas ac ugf when tloop_db=0 fall=1
+let crossing_phase = 1e3
+meas ac crossing_phase find tloop_phase when tloop_db=0 fall=1
+if ugf < 0 or crossing_phase = 1e3
+  echo "error: loop gain never falls below 1"
+  quit 1
+end
+let pm_deg = 180 + crossing_phase
+let ugf_mhz = ugf/1e6
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
 .endc
 .end

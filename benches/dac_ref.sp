@@ -50,20 +50,49 @@ let step_mv = 2*iu_na*1e-9*1050*1e3
 echo "iu_na = $&iu_na"
 echo "step_mv = $&step_mv"
 
-* LOOP GAIN
+* INJECTIONS
 ac dec 20 10 1g
 let vx1 = v(gate)
-let ix1 = i(vi)
 alter vi ac = 0
 alter ii ac = 1
 ac dec 20 10 1g
-let vx2 = v(gate)
 let ix2 = i(vi)
 let vx1 = ac1.vx1
-let ix1 = ac1.ix1
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt vx1 ix1 vx2 ix2
+
+* LOOP GAIN
+* Middlebrook's double injection, from the probed node in the voltage run
+* (vx1) and the current from the driver in the current run (ix2).
+if vecmin(mag(vx1)) = 0 or vecmin(mag(ix2)) = 0
+  echo "error: an injection left the probed node unmoved"
+  quit 1
+end
+let tv = -(1 + vx1)/vx1
+let ti = -ix2/(1 + ix2)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let tloop_db = db(tloop)
+let tloop_phase = cph(tloop)*180/pi
+if tloop_db[0] <= 0
+  echo "error: loop gain below 1 at the lowest frequency"
+  quit 1
+end
+if abs(tloop_phase[0]) > 45
+  echo "error: loop gain at the lowest frequency is not that of a negative feedback loop"
+  quit 1
+end
+
+* CROSSING
+let ugf = -1
+meas ac ugf when tloop_db=0 fall=1
+let crossing_phase = 1e3
+meas ac crossing_phase find tloop_phase when tloop_db=0 fall=1
+if ugf < 0 or crossing_phase = 1e3
+  echo "error: loop gain never falls below 1"
+  quit 1
+end
+let pm_deg = 180 + crossing_phase
+let ugf_mhz = ugf/1e6
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
 quit 0
 .endc
 .end

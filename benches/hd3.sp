@@ -41,9 +41,9 @@ let amplitude = 0.5/gain
 alter @Vsd[sin] = [ 0 $&amplitude 1meg ]
 echo "source amplitude $&amplitude V for gain $&gain"
 
-* Three periods settle, the next two are kept on a uniform 1 ns grid.
+* Three periods settle. The swing is taken over the next two, the harmonics
+* over the last.
 tran 1n 5u 3u 1n
-linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
 let swing = vecmax(vout) - vecmin(vout)
 echo "vpp_v = $&swing"
@@ -54,8 +54,23 @@ if abs(swing - 1) > 0.05
   echo "hd3: output swing $&swing V is not 1 Vpp"
   quit 1
 end
-set wr_singlescale
-set wr_vecnames
-wrdata hd3.txt vout
+
+* HARMONICS
+* fourier takes the last whole period of 1 MHz on a 1 ns grid. The first
+* call stores its table as fourier11, with rows of frequency, magnitude and
+* phase.
+set nfreqs=4
+set fourgridsize=1000
+fourier 1meg vout
+let fundamental = -1
+let third = -1
+let fundamental = fourier11[1][1]
+let third = fourier11[1][3]
+if fundamental <= 0 or third <= 0
+  echo "hd3: no harmonics from fourier"
+  quit 1
+end
+let hd3_dbc = db(third/fundamental)
+echo "hd3_dbc = $&hd3_dbc"
 .endc
 .end

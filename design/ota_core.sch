@@ -53,13 +53,13 @@ C {lab_pin.sym} 2020 30 0 0 {name=l43s lab=fixs}
 C {lab_pin.sym} 2020 0 0 0 {name=l43b lab=vss}
 T {cascode at vcm, same type and current density as M1, so M5 sees the tail VDS at every corner} 2060 -90 0 0 0.2 0.2 {}
 T {STAGE 1 LOADS} -40 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M6 L=12 W=107.7 nf=1 ad=31.233 as=31.233 pd=215.98 ps=215.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M6 L=12 W=124 nf=1 ad=35.96 as=35.96 pd=248.58 ps=248.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l6s lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l6g lab=pfix}
 C {lab_pin.sym} 20 430 0 0 {name=l6d lab=s1p}
 C {lab_pin.sym} 20 400 0 0 {name=l6b lab=vdd}
 T {fixed load 10 uA, L 12 for gain; W trimmed from M10 to centre the output CM at tt} 60 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=M7 L=12 W=107.7 nf=1 ad=31.233 as=31.233 pd=215.98 ps=215.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=M7 L=12 W=124 nf=1 ad=35.96 as=35.96 pd=248.58 ps=248.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l7s lab=vdd}
 C {lab_pin.sym} 380 400 0 0 {name=l7g lab=pfix}
 C {lab_pin.sym} 420 430 0 0 {name=l7d lab=s1n}
@@ -75,27 +75,39 @@ T {CONTROLLED LOADS} -40 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M8A L=1.5 W=600 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l8as lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l8ag lab=dcm}
-C {lab_pin.sym} 20 830 0 0 {name=l8ad lab=s1p}
+C {lab_pin.sym} 20 830 0 0 {name=l8ad lab=cp}
 C {lab_pin.sym} 20 800 0 0 {name=l8ab lab=vdd}
-T {controlled load 40 uA with M8B, half of M11; it carries most of the stage-1 current, so the CMFB gain is high against the set-point errors} 60 710 0 0 0.2 0.2 {}
+T {controlled load 40 uA with M8B, half of M11, cascoded by M44; it carries most of the stage-1 current, so the CMFB gain is high against the set-point errors} 60 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=M8B L=1.5 W=600 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l8bs lab=vdd}
 C {lab_pin.sym} 380 800 0 0 {name=l8bg lab=dcm}
-C {lab_pin.sym} 420 830 0 0 {name=l8bd lab=s1p}
+C {lab_pin.sym} 420 830 0 0 {name=l8bd lab=cp}
 C {lab_pin.sym} 420 800 0 0 {name=l8bb lab=vdd}
 T {second half of M8; the kit bins W up to 1000 um} 460 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=M9A L=1.5 W=600 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l9as lab=vdd}
 C {lab_pin.sym} 780 800 0 0 {name=l9ag lab=dcm}
-C {lab_pin.sym} 820 830 0 0 {name=l9ad lab=s1n}
+C {lab_pin.sym} 820 830 0 0 {name=l9ad lab=cn}
 C {lab_pin.sym} 820 800 0 0 {name=l9ab lab=vdd}
 T {matches M8A} 860 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=M9B L=1.5 W=600 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l9bs lab=vdd}
 C {lab_pin.sym} 1180 800 0 0 {name=l9bg lab=dcm}
-C {lab_pin.sym} 1220 830 0 0 {name=l9bd lab=s1n}
+C {lab_pin.sym} 1220 830 0 0 {name=l9bd lab=cn}
 C {lab_pin.sym} 1220 800 0 0 {name=l9bb lab=vdd}
 T {matches M8B} 1260 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 800 0 0 {name=M44 L=0.5 W=400 nf=1 ad=116 as=116 pd=800.58 ps=800.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 0 {name=l44s lab=cp}
+C {lab_pin.sym} 1580 800 0 0 {name=l44g lab=pcas}
+C {lab_pin.sym} 1620 830 0 0 {name=l44d lab=s1p}
+C {lab_pin.sym} 1620 800 0 0 {name=l44b lab=vdd}
+T {cascode of M8; its gate sits one VSG below dcm, so M8 has the VSD of M11 and the mirror ratio holds while stage 1 keeps its output resistance} 1660 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 800 0 0 {name=M45 L=0.5 W=400 nf=1 ad=116 as=116 pd=800.58 ps=800.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 770 0 0 {name=l45s lab=cn}
+C {lab_pin.sym} 1980 800 0 0 {name=l45g lab=pcas}
+C {lab_pin.sym} 2020 830 0 0 {name=l45d lab=s1n}
+C {lab_pin.sym} 2020 800 0 0 {name=l45b lab=vdd}
+T {matches M44} 2060 710 0 0 0.2 0.2 {}
 T {CMFB DIODES} -40 1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M11A L=1.5 W=800 nf=1 ad=232 as=232 pd=1600.58 ps=1600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l11as lab=vdd}
@@ -129,285 +141,304 @@ C {lab_pin.sym} 2020 1170 0 0 {name=l12cs lab=vdd}
 C {lab_pin.sym} 1980 1200 0 0 {name=l12cg lab=dref}
 C {lab_pin.sym} 2020 1230 0 0 {name=l12cd lab=dref}
 C {lab_pin.sym} 2020 1200 0 0 {name=l12cb lab=vdd}
-T {STAGE 2} -40 1400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M13 L=1 W=1000 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l13s lab=vdd}
-C {lab_pin.sym} -20 1600 0 0 {name=l13g lab=s1p}
-C {lab_pin.sym} 20 1630 0 0 {name=l13d lab=outp}
-C {lab_pin.sym} 20 1600 0 0 {name=l13b lab=vdd}
-T {350 uA at gm/ID 12.8, gm2 4.5 mS; L 1 for gain and a VSG that keeps the loads saturated at ff_hot} 60 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=M14 L=1 W=1000 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1570 0 0 {name=l14s lab=vdd}
-C {lab_pin.sym} 380 1600 0 0 {name=l14g lab=s1n}
-C {lab_pin.sym} 420 1630 0 0 {name=l14d lab=outn}
-C {lab_pin.sym} 420 1600 0 0 {name=l14b lab=vdd}
-T {matches M13} 460 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=M15 L=1 W=302 nf=1 ad=87.58 as=87.58 pd=604.58 ps=604.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1570 0 0 {name=l15d lab=outp}
-C {lab_pin.sym} 780 1600 0 0 {name=l15g lab=ib}
-C {lab_pin.sym} 820 1630 0 0 {name=l15s lab=vss}
-C {lab_pin.sym} 820 1600 0 0 {name=l15b lab=vss}
-T {sink 350 uA at gm/ID 16.6; L 1 against the L 4 diode, so W is set from the simulated current} 860 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=M16 L=1 W=302 nf=1 ad=87.58 as=87.58 pd=604.58 ps=604.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 0 {name=l16d lab=outn}
-C {lab_pin.sym} 1180 1600 0 0 {name=l16g lab=ib}
-C {lab_pin.sym} 1220 1630 0 0 {name=l16s lab=vss}
-C {lab_pin.sym} 1220 1600 0 0 {name=l16b lab=vss}
-T {matches M15} 1260 1510 0 0 0.2 0.2 {}
-T {CMFB TAILS} -40 1800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M17 L=4 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 0 {name=l17d lab=ta}
-C {lab_pin.sym} -20 2000 0 0 {name=l17g lab=ib}
-C {lab_pin.sym} 20 2030 0 0 {name=l17s lab=vss}
-C {lab_pin.sym} 20 2000 0 0 {name=l17b lab=vss}
-T {pair A tail 80 uA, 8 times M4} 60 1910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2000 0 0 {name=M18 L=4 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1970 0 0 {name=l18d lab=tb}
-C {lab_pin.sym} 380 2000 0 0 {name=l18g lab=ib}
-C {lab_pin.sym} 420 2030 0 0 {name=l18s lab=vss}
-C {lab_pin.sym} 420 2000 0 0 {name=l18b lab=vss}
-T {pair B tail, matches M17} 460 1910 0 0 0.2 0.2 {}
-T {CMFB SENSE STACKS} -40 2200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 2400 0 0 {name=MSA1 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 0 {name=lsa1d lab=dcm}
-C {lab_pin.sym} -20 2400 0 0 {name=lsa1g lab=sensep}
-C {lab_pin.sym} 20 2430 0 0 {name=lsa1s lab=a1}
-C {lab_pin.sym} 20 2400 0 0 {name=lsa1b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 2400 0 0 {name=MSA2 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 0 {name=lsa2d lab=a1}
-C {lab_pin.sym} 380 2400 0 0 {name=lsa2g lab=sensep}
-C {lab_pin.sym} 420 2430 0 0 {name=lsa2s lab=a2}
-C {lab_pin.sym} 420 2400 0 0 {name=lsa2b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 2400 0 0 {name=MSA3 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 820 2370 0 0 {name=lsa3d lab=a2}
-C {lab_pin.sym} 780 2400 0 0 {name=lsa3g lab=sensep}
-C {lab_pin.sym} 820 2430 0 0 {name=lsa3s lab=a3}
-C {lab_pin.sym} 820 2400 0 0 {name=lsa3b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 2400 0 0 {name=MSA4 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 1220 2370 0 0 {name=lsa4d lab=a3}
-C {lab_pin.sym} 1180 2400 0 0 {name=lsa4g lab=sensep}
-C {lab_pin.sym} 1220 2430 0 0 {name=lsa4s lab=a4}
-C {lab_pin.sym} 1220 2400 0 0 {name=lsa4b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 2400 0 0 {name=MSA5 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 1620 2370 0 0 {name=lsa5d lab=a4}
-C {lab_pin.sym} 1580 2400 0 0 {name=lsa5g lab=sensep}
-C {lab_pin.sym} 1620 2430 0 0 {name=lsa5s lab=a5}
-C {lab_pin.sym} 1620 2400 0 0 {name=lsa5b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 2400 0 0 {name=MSA6 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2020 2370 0 0 {name=lsa6d lab=a5}
-C {lab_pin.sym} 1980 2400 0 0 {name=lsa6g lab=sensep}
-C {lab_pin.sym} 2020 2430 0 0 {name=lsa6s lab=a6}
-C {lab_pin.sym} 2020 2400 0 0 {name=lsa6b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 2400 0 0 {name=MSA7 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2420 2370 0 0 {name=lsa7d lab=a6}
-C {lab_pin.sym} 2380 2400 0 0 {name=lsa7g lab=sensep}
-C {lab_pin.sym} 2420 2430 0 0 {name=lsa7s lab=a7}
-C {lab_pin.sym} 2420 2400 0 0 {name=lsa7b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2800 2400 0 0 {name=MSA8 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2820 2370 0 0 {name=lsa8d lab=a7}
-C {lab_pin.sym} 2780 2400 0 0 {name=lsa8g lab=sensep}
-C {lab_pin.sym} 2820 2430 0 0 {name=lsa8s lab=a8}
-C {lab_pin.sym} 2820 2400 0 0 {name=lsa8b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3200 2400 0 0 {name=MSA9 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 3220 2370 0 0 {name=lsa9d lab=a8}
-C {lab_pin.sym} 3180 2400 0 0 {name=lsa9g lab=sensep}
-C {lab_pin.sym} 3220 2430 0 0 {name=lsa9s lab=a9}
-C {lab_pin.sym} 3220 2400 0 0 {name=lsa9b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3600 2400 0 0 {name=MSA10 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 3620 2370 0 0 {name=lsa10d lab=a9}
-C {lab_pin.sym} 3580 2400 0 0 {name=lsa10g lab=sensep}
-C {lab_pin.sym} 3620 2430 0 0 {name=lsa10s lab=a10}
-C {lab_pin.sym} 3620 2400 0 0 {name=lsa10b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 2400 0 0 {name=MSA11 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 4020 2370 0 0 {name=lsa11d lab=a10}
-C {lab_pin.sym} 3980 2400 0 0 {name=lsa11g lab=sensep}
-C {lab_pin.sym} 4020 2430 0 0 {name=lsa11s lab=ta}
-C {lab_pin.sym} 4020 2400 0 0 {name=lsa11b lab=vss}
-T {pair A sense side: eleven in series because 0.9 um is the longest native bin; W 16.8 at 40 uA gives gm/ID 4.0 at tt and 4.5 at ss_cold, so 1.13/(gm/ID) covers the 0.25 V swing} 4440 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 2800 0 0 {name=MRA1 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 20 2770 0 0 {name=lra1d lab=dref}
-C {lab_pin.sym} -20 2800 0 0 {name=lra1g lab=vcm}
-C {lab_pin.sym} 20 2830 0 0 {name=lra1s lab=ar1}
-C {lab_pin.sym} 20 2800 0 0 {name=lra1b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 2800 0 0 {name=MRA2 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 420 2770 0 0 {name=lra2d lab=ar1}
-C {lab_pin.sym} 380 2800 0 0 {name=lra2g lab=vcm}
-C {lab_pin.sym} 420 2830 0 0 {name=lra2s lab=ar2}
-C {lab_pin.sym} 420 2800 0 0 {name=lra2b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 2800 0 0 {name=MRA3 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 820 2770 0 0 {name=lra3d lab=ar2}
-C {lab_pin.sym} 780 2800 0 0 {name=lra3g lab=vcm}
-C {lab_pin.sym} 820 2830 0 0 {name=lra3s lab=ar3}
-C {lab_pin.sym} 820 2800 0 0 {name=lra3b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 2800 0 0 {name=MRA4 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 1220 2770 0 0 {name=lra4d lab=ar3}
-C {lab_pin.sym} 1180 2800 0 0 {name=lra4g lab=vcm}
-C {lab_pin.sym} 1220 2830 0 0 {name=lra4s lab=ar4}
-C {lab_pin.sym} 1220 2800 0 0 {name=lra4b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 2800 0 0 {name=MRA5 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 1620 2770 0 0 {name=lra5d lab=ar4}
-C {lab_pin.sym} 1580 2800 0 0 {name=lra5g lab=vcm}
-C {lab_pin.sym} 1620 2830 0 0 {name=lra5s lab=ar5}
-C {lab_pin.sym} 1620 2800 0 0 {name=lra5b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 2800 0 0 {name=MRA6 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2020 2770 0 0 {name=lra6d lab=ar5}
-C {lab_pin.sym} 1980 2800 0 0 {name=lra6g lab=vcm}
-C {lab_pin.sym} 2020 2830 0 0 {name=lra6s lab=ar6}
-C {lab_pin.sym} 2020 2800 0 0 {name=lra6b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 2800 0 0 {name=MRA7 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2420 2770 0 0 {name=lra7d lab=ar6}
-C {lab_pin.sym} 2380 2800 0 0 {name=lra7g lab=vcm}
-C {lab_pin.sym} 2420 2830 0 0 {name=lra7s lab=ar7}
-C {lab_pin.sym} 2420 2800 0 0 {name=lra7b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2800 2800 0 0 {name=MRA8 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2820 2770 0 0 {name=lra8d lab=ar7}
-C {lab_pin.sym} 2780 2800 0 0 {name=lra8g lab=vcm}
-C {lab_pin.sym} 2820 2830 0 0 {name=lra8s lab=ar8}
-C {lab_pin.sym} 2820 2800 0 0 {name=lra8b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3200 2800 0 0 {name=MRA9 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 3220 2770 0 0 {name=lra9d lab=ar8}
-C {lab_pin.sym} 3180 2800 0 0 {name=lra9g lab=vcm}
-C {lab_pin.sym} 3220 2830 0 0 {name=lra9s lab=ar9}
-C {lab_pin.sym} 3220 2800 0 0 {name=lra9b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3600 2800 0 0 {name=MRA10 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 3620 2770 0 0 {name=lra10d lab=ar9}
-C {lab_pin.sym} 3580 2800 0 0 {name=lra10g lab=vcm}
-C {lab_pin.sym} 3620 2830 0 0 {name=lra10s lab=ar10}
-C {lab_pin.sym} 3620 2800 0 0 {name=lra10b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 2800 0 0 {name=MRA11 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 4020 2770 0 0 {name=lra11d lab=ar10}
-C {lab_pin.sym} 3980 2800 0 0 {name=lra11g lab=vcm}
-C {lab_pin.sym} 4020 2830 0 0 {name=lra11s lab=ta}
-C {lab_pin.sym} 4020 2800 0 0 {name=lra11b lab=vss}
-T {pair A reference side, matches the row above} 4440 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 3200 0 0 {name=MSB1 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 20 3170 0 0 {name=lsb1d lab=dcm}
-C {lab_pin.sym} -20 3200 0 0 {name=lsb1g lab=sensen}
-C {lab_pin.sym} 20 3230 0 0 {name=lsb1s lab=b1}
-C {lab_pin.sym} 20 3200 0 0 {name=lsb1b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 3200 0 0 {name=MSB2 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 420 3170 0 0 {name=lsb2d lab=b1}
-C {lab_pin.sym} 380 3200 0 0 {name=lsb2g lab=sensen}
-C {lab_pin.sym} 420 3230 0 0 {name=lsb2s lab=b2}
-C {lab_pin.sym} 420 3200 0 0 {name=lsb2b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 3200 0 0 {name=MSB3 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 820 3170 0 0 {name=lsb3d lab=b2}
-C {lab_pin.sym} 780 3200 0 0 {name=lsb3g lab=sensen}
-C {lab_pin.sym} 820 3230 0 0 {name=lsb3s lab=b3}
-C {lab_pin.sym} 820 3200 0 0 {name=lsb3b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 3200 0 0 {name=MSB4 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 1220 3170 0 0 {name=lsb4d lab=b3}
-C {lab_pin.sym} 1180 3200 0 0 {name=lsb4g lab=sensen}
-C {lab_pin.sym} 1220 3230 0 0 {name=lsb4s lab=b4}
-C {lab_pin.sym} 1220 3200 0 0 {name=lsb4b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 3200 0 0 {name=MSB5 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 1620 3170 0 0 {name=lsb5d lab=b4}
-C {lab_pin.sym} 1580 3200 0 0 {name=lsb5g lab=sensen}
-C {lab_pin.sym} 1620 3230 0 0 {name=lsb5s lab=b5}
-C {lab_pin.sym} 1620 3200 0 0 {name=lsb5b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 3200 0 0 {name=MSB6 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2020 3170 0 0 {name=lsb6d lab=b5}
-C {lab_pin.sym} 1980 3200 0 0 {name=lsb6g lab=sensen}
-C {lab_pin.sym} 2020 3230 0 0 {name=lsb6s lab=b6}
-C {lab_pin.sym} 2020 3200 0 0 {name=lsb6b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 3200 0 0 {name=MSB7 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2420 3170 0 0 {name=lsb7d lab=b6}
-C {lab_pin.sym} 2380 3200 0 0 {name=lsb7g lab=sensen}
-C {lab_pin.sym} 2420 3230 0 0 {name=lsb7s lab=b7}
-C {lab_pin.sym} 2420 3200 0 0 {name=lsb7b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2800 3200 0 0 {name=MSB8 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2820 3170 0 0 {name=lsb8d lab=b7}
-C {lab_pin.sym} 2780 3200 0 0 {name=lsb8g lab=sensen}
-C {lab_pin.sym} 2820 3230 0 0 {name=lsb8s lab=b8}
-C {lab_pin.sym} 2820 3200 0 0 {name=lsb8b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3200 3200 0 0 {name=MSB9 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 3220 3170 0 0 {name=lsb9d lab=b8}
-C {lab_pin.sym} 3180 3200 0 0 {name=lsb9g lab=sensen}
-C {lab_pin.sym} 3220 3230 0 0 {name=lsb9s lab=b9}
-C {lab_pin.sym} 3220 3200 0 0 {name=lsb9b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3600 3200 0 0 {name=MSB10 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 3620 3170 0 0 {name=lsb10d lab=b9}
-C {lab_pin.sym} 3580 3200 0 0 {name=lsb10g lab=sensen}
-C {lab_pin.sym} 3620 3230 0 0 {name=lsb10s lab=b10}
-C {lab_pin.sym} 3620 3200 0 0 {name=lsb10b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 3200 0 0 {name=MSB11 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 4020 3170 0 0 {name=lsb11d lab=b10}
-C {lab_pin.sym} 3980 3200 0 0 {name=lsb11g lab=sensen}
-C {lab_pin.sym} 4020 3230 0 0 {name=lsb11s lab=tb}
-C {lab_pin.sym} 4020 3200 0 0 {name=lsb11b lab=vss}
-T {pair B sense side, matches pair A} 4440 3180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 3600 0 0 {name=MRB1 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 20 3570 0 0 {name=lrb1d lab=dref}
-C {lab_pin.sym} -20 3600 0 0 {name=lrb1g lab=vcm}
-C {lab_pin.sym} 20 3630 0 0 {name=lrb1s lab=br1}
-C {lab_pin.sym} 20 3600 0 0 {name=lrb1b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 3600 0 0 {name=MRB2 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 420 3570 0 0 {name=lrb2d lab=br1}
-C {lab_pin.sym} 380 3600 0 0 {name=lrb2g lab=vcm}
-C {lab_pin.sym} 420 3630 0 0 {name=lrb2s lab=br2}
-C {lab_pin.sym} 420 3600 0 0 {name=lrb2b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 3600 0 0 {name=MRB3 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 820 3570 0 0 {name=lrb3d lab=br2}
-C {lab_pin.sym} 780 3600 0 0 {name=lrb3g lab=vcm}
-C {lab_pin.sym} 820 3630 0 0 {name=lrb3s lab=br3}
-C {lab_pin.sym} 820 3600 0 0 {name=lrb3b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 3600 0 0 {name=MRB4 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 1220 3570 0 0 {name=lrb4d lab=br3}
-C {lab_pin.sym} 1180 3600 0 0 {name=lrb4g lab=vcm}
-C {lab_pin.sym} 1220 3630 0 0 {name=lrb4s lab=br4}
-C {lab_pin.sym} 1220 3600 0 0 {name=lrb4b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 3600 0 0 {name=MRB5 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 1620 3570 0 0 {name=lrb5d lab=br4}
-C {lab_pin.sym} 1580 3600 0 0 {name=lrb5g lab=vcm}
-C {lab_pin.sym} 1620 3630 0 0 {name=lrb5s lab=br5}
-C {lab_pin.sym} 1620 3600 0 0 {name=lrb5b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 3600 0 0 {name=MRB6 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2020 3570 0 0 {name=lrb6d lab=br5}
-C {lab_pin.sym} 1980 3600 0 0 {name=lrb6g lab=vcm}
-C {lab_pin.sym} 2020 3630 0 0 {name=lrb6s lab=br6}
-C {lab_pin.sym} 2020 3600 0 0 {name=lrb6b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 3600 0 0 {name=MRB7 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2420 3570 0 0 {name=lrb7d lab=br6}
-C {lab_pin.sym} 2380 3600 0 0 {name=lrb7g lab=vcm}
-C {lab_pin.sym} 2420 3630 0 0 {name=lrb7s lab=br7}
-C {lab_pin.sym} 2420 3600 0 0 {name=lrb7b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2800 3600 0 0 {name=MRB8 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 2820 3570 0 0 {name=lrb8d lab=br7}
-C {lab_pin.sym} 2780 3600 0 0 {name=lrb8g lab=vcm}
-C {lab_pin.sym} 2820 3630 0 0 {name=lrb8s lab=br8}
-C {lab_pin.sym} 2820 3600 0 0 {name=lrb8b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3200 3600 0 0 {name=MRB9 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 3220 3570 0 0 {name=lrb9d lab=br8}
-C {lab_pin.sym} 3180 3600 0 0 {name=lrb9g lab=vcm}
-C {lab_pin.sym} 3220 3630 0 0 {name=lrb9s lab=br9}
-C {lab_pin.sym} 3220 3600 0 0 {name=lrb9b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3600 3600 0 0 {name=MRB10 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 3620 3570 0 0 {name=lrb10d lab=br9}
-C {lab_pin.sym} 3580 3600 0 0 {name=lrb10g lab=vcm}
-C {lab_pin.sym} 3620 3630 0 0 {name=lrb10s lab=br10}
-C {lab_pin.sym} 3620 3600 0 0 {name=lrb10b lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 3600 0 0 {name=MRB11 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 4020 3570 0 0 {name=lrb11d lab=br10}
-C {lab_pin.sym} 3980 3600 0 0 {name=lrb11g lab=vcm}
-C {lab_pin.sym} 4020 3630 0 0 {name=lrb11s lab=tb}
-C {lab_pin.sym} 4020 3600 0 0 {name=lrb11b lab=vss}
-T {pair B reference side, matches pair A} 4440 3580 0 0 0.2 0.2 {}
-T {COMPENSATION} -40 4000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4200 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 4170 0 0 {name=lc1a lab=s1p}
-C {lab_pin.sym} 0 4230 0 0 {name=lc1b lab=zp}
-T {Cc 1.46 pF, GBW gm1/(2 pi Cc) about 100 MHz} 60 4110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4200 0 0 {name=C2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 4170 0 0 {name=lc2a lab=s1n}
-C {lab_pin.sym} 400 4230 0 0 {name=lc2b lab=zn}
-T {matches C1} 460 4110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 4200 0 0 {name=R1 L=3.135 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 4170 0 0 {name=lr1a lab=zp}
-C {lab_pin.sym} 800 4230 0 0 {name=lr1b lab=outp}
-C {lab_pin.sym} 780 4200 0 0 {name=lr1c lab=vss}
-T {Rz one 1 kOhm unit, above 1.25/gm2 = 0.28 kOhm} 860 4110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 4200 0 0 {name=R2 L=3.135 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 4170 0 0 {name=lr2a lab=zn}
-C {lab_pin.sym} 1200 4230 0 0 {name=lr2b lab=outn}
-C {lab_pin.sym} 1180 4200 0 0 {name=lr2c lab=vss}
-T {matches R1} 1260 4110 0 0 0.2 0.2 {}
+T {CASCODE BIAS} -40 1400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M46 L=1.5 W=300 nf=1 ad=87 as=87 pd=600.58 ps=600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l46s lab=vdd}
+C {lab_pin.sym} -20 1600 0 0 {name=l46g lab=rep}
+C {lab_pin.sym} 20 1630 0 0 {name=l46d lab=rep}
+C {lab_pin.sym} 20 1600 0 0 {name=l46b lab=vdd}
+T {replica of M11 at 10 uA and its current density, so rep follows dcm} 60 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=M47 L=0.5 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l47s lab=rep}
+C {lab_pin.sym} 380 1600 0 0 {name=l47g lab=pcas}
+C {lab_pin.sym} 420 1630 0 0 {name=l47d lab=pcas}
+C {lab_pin.sym} 420 1600 0 0 {name=l47b lab=vdd}
+T {replica of M44 at its current density, one VSG below rep} 460 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=M48 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 0 {name=l48d lab=pcas}
+C {lab_pin.sym} 780 1600 0 0 {name=l48g lab=ib}
+C {lab_pin.sym} 820 1630 0 0 {name=l48s lab=vss}
+C {lab_pin.sym} 820 1600 0 0 {name=l48b lab=vss}
+T {10 uA, copy of M4} 860 1510 0 0 0.2 0.2 {}
+T {STAGE 2} -40 1800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M13 L=1 W=1000 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l13s lab=vdd}
+C {lab_pin.sym} -20 2000 0 0 {name=l13g lab=s1p}
+C {lab_pin.sym} 20 2030 0 0 {name=l13d lab=outp}
+C {lab_pin.sym} 20 2000 0 0 {name=l13b lab=vdd}
+T {350 uA at gm/ID 12.8, gm2 4.5 mS; L 1 for gain and a VSG that keeps the loads saturated at ff_hot} 60 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2000 0 0 {name=M14 L=1 W=1000 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1970 0 0 {name=l14s lab=vdd}
+C {lab_pin.sym} 380 2000 0 0 {name=l14g lab=s1n}
+C {lab_pin.sym} 420 2030 0 0 {name=l14d lab=outn}
+C {lab_pin.sym} 420 2000 0 0 {name=l14b lab=vdd}
+T {matches M13} 460 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2000 0 0 {name=M15 L=1 W=302 nf=1 ad=87.58 as=87.58 pd=604.58 ps=604.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1970 0 0 {name=l15d lab=outp}
+C {lab_pin.sym} 780 2000 0 0 {name=l15g lab=ib}
+C {lab_pin.sym} 820 2030 0 0 {name=l15s lab=vss}
+C {lab_pin.sym} 820 2000 0 0 {name=l15b lab=vss}
+T {sink 350 uA at gm/ID 16.6; L 1 against the L 4 diode, so W is set from the simulated current} 860 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=M16 L=1 W=302 nf=1 ad=87.58 as=87.58 pd=604.58 ps=604.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 0 {name=l16d lab=outn}
+C {lab_pin.sym} 1180 2000 0 0 {name=l16g lab=ib}
+C {lab_pin.sym} 1220 2030 0 0 {name=l16s lab=vss}
+C {lab_pin.sym} 1220 2000 0 0 {name=l16b lab=vss}
+T {matches M15} 1260 1910 0 0 0.2 0.2 {}
+T {CMFB TAILS} -40 2200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=M17 L=4 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l17d lab=ta}
+C {lab_pin.sym} -20 2400 0 0 {name=l17g lab=ib}
+C {lab_pin.sym} 20 2430 0 0 {name=l17s lab=vss}
+C {lab_pin.sym} 20 2400 0 0 {name=l17b lab=vss}
+T {pair A tail 80 uA, 8 times M4} 60 2310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=M18 L=4 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 0 {name=l18d lab=tb}
+C {lab_pin.sym} 380 2400 0 0 {name=l18g lab=ib}
+C {lab_pin.sym} 420 2430 0 0 {name=l18s lab=vss}
+C {lab_pin.sym} 420 2400 0 0 {name=l18b lab=vss}
+T {pair B tail, matches M17} 460 2310 0 0 0.2 0.2 {}
+T {CMFB SENSE STACKS} -40 2600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 2800 0 0 {name=MSA1 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 0 {name=lsa1d lab=dcm}
+C {lab_pin.sym} -20 2800 0 0 {name=lsa1g lab=sensep}
+C {lab_pin.sym} 20 2830 0 0 {name=lsa1s lab=a1}
+C {lab_pin.sym} 20 2800 0 0 {name=lsa1b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 2800 0 0 {name=MSA2 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 420 2770 0 0 {name=lsa2d lab=a1}
+C {lab_pin.sym} 380 2800 0 0 {name=lsa2g lab=sensep}
+C {lab_pin.sym} 420 2830 0 0 {name=lsa2s lab=a2}
+C {lab_pin.sym} 420 2800 0 0 {name=lsa2b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 2800 0 0 {name=MSA3 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 820 2770 0 0 {name=lsa3d lab=a2}
+C {lab_pin.sym} 780 2800 0 0 {name=lsa3g lab=sensep}
+C {lab_pin.sym} 820 2830 0 0 {name=lsa3s lab=a3}
+C {lab_pin.sym} 820 2800 0 0 {name=lsa3b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 2800 0 0 {name=MSA4 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1220 2770 0 0 {name=lsa4d lab=a3}
+C {lab_pin.sym} 1180 2800 0 0 {name=lsa4g lab=sensep}
+C {lab_pin.sym} 1220 2830 0 0 {name=lsa4s lab=a4}
+C {lab_pin.sym} 1220 2800 0 0 {name=lsa4b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 2800 0 0 {name=MSA5 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1620 2770 0 0 {name=lsa5d lab=a4}
+C {lab_pin.sym} 1580 2800 0 0 {name=lsa5g lab=sensep}
+C {lab_pin.sym} 1620 2830 0 0 {name=lsa5s lab=a5}
+C {lab_pin.sym} 1620 2800 0 0 {name=lsa5b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 2800 0 0 {name=MSA6 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2020 2770 0 0 {name=lsa6d lab=a5}
+C {lab_pin.sym} 1980 2800 0 0 {name=lsa6g lab=sensep}
+C {lab_pin.sym} 2020 2830 0 0 {name=lsa6s lab=a6}
+C {lab_pin.sym} 2020 2800 0 0 {name=lsa6b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 2800 0 0 {name=MSA7 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2420 2770 0 0 {name=lsa7d lab=a6}
+C {lab_pin.sym} 2380 2800 0 0 {name=lsa7g lab=sensep}
+C {lab_pin.sym} 2420 2830 0 0 {name=lsa7s lab=a7}
+C {lab_pin.sym} 2420 2800 0 0 {name=lsa7b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2800 2800 0 0 {name=MSA8 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2820 2770 0 0 {name=lsa8d lab=a7}
+C {lab_pin.sym} 2780 2800 0 0 {name=lsa8g lab=sensep}
+C {lab_pin.sym} 2820 2830 0 0 {name=lsa8s lab=a8}
+C {lab_pin.sym} 2820 2800 0 0 {name=lsa8b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3200 2800 0 0 {name=MSA9 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 3220 2770 0 0 {name=lsa9d lab=a8}
+C {lab_pin.sym} 3180 2800 0 0 {name=lsa9g lab=sensep}
+C {lab_pin.sym} 3220 2830 0 0 {name=lsa9s lab=a9}
+C {lab_pin.sym} 3220 2800 0 0 {name=lsa9b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3600 2800 0 0 {name=MSA10 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 3620 2770 0 0 {name=lsa10d lab=a9}
+C {lab_pin.sym} 3580 2800 0 0 {name=lsa10g lab=sensep}
+C {lab_pin.sym} 3620 2830 0 0 {name=lsa10s lab=a10}
+C {lab_pin.sym} 3620 2800 0 0 {name=lsa10b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 2800 0 0 {name=MSA11 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 4020 2770 0 0 {name=lsa11d lab=a10}
+C {lab_pin.sym} 3980 2800 0 0 {name=lsa11g lab=sensep}
+C {lab_pin.sym} 4020 2830 0 0 {name=lsa11s lab=ta}
+C {lab_pin.sym} 4020 2800 0 0 {name=lsa11b lab=vss}
+T {pair A sense side: eleven in series because 0.9 um is the longest native bin; W 16.8 at 40 uA gives gm/ID 4.0 at tt and 4.5 at ss_cold, so 1.13/(gm/ID) covers the 0.25 V swing} 4440 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 3200 0 0 {name=MRA1 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 0 {name=lra1d lab=dref}
+C {lab_pin.sym} -20 3200 0 0 {name=lra1g lab=vcm}
+C {lab_pin.sym} 20 3230 0 0 {name=lra1s lab=ar1}
+C {lab_pin.sym} 20 3200 0 0 {name=lra1b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 3200 0 0 {name=MRA2 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 420 3170 0 0 {name=lra2d lab=ar1}
+C {lab_pin.sym} 380 3200 0 0 {name=lra2g lab=vcm}
+C {lab_pin.sym} 420 3230 0 0 {name=lra2s lab=ar2}
+C {lab_pin.sym} 420 3200 0 0 {name=lra2b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 3200 0 0 {name=MRA3 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 820 3170 0 0 {name=lra3d lab=ar2}
+C {lab_pin.sym} 780 3200 0 0 {name=lra3g lab=vcm}
+C {lab_pin.sym} 820 3230 0 0 {name=lra3s lab=ar3}
+C {lab_pin.sym} 820 3200 0 0 {name=lra3b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 3200 0 0 {name=MRA4 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1220 3170 0 0 {name=lra4d lab=ar3}
+C {lab_pin.sym} 1180 3200 0 0 {name=lra4g lab=vcm}
+C {lab_pin.sym} 1220 3230 0 0 {name=lra4s lab=ar4}
+C {lab_pin.sym} 1220 3200 0 0 {name=lra4b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 3200 0 0 {name=MRA5 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1620 3170 0 0 {name=lra5d lab=ar4}
+C {lab_pin.sym} 1580 3200 0 0 {name=lra5g lab=vcm}
+C {lab_pin.sym} 1620 3230 0 0 {name=lra5s lab=ar5}
+C {lab_pin.sym} 1620 3200 0 0 {name=lra5b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 3200 0 0 {name=MRA6 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2020 3170 0 0 {name=lra6d lab=ar5}
+C {lab_pin.sym} 1980 3200 0 0 {name=lra6g lab=vcm}
+C {lab_pin.sym} 2020 3230 0 0 {name=lra6s lab=ar6}
+C {lab_pin.sym} 2020 3200 0 0 {name=lra6b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 3200 0 0 {name=MRA7 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2420 3170 0 0 {name=lra7d lab=ar6}
+C {lab_pin.sym} 2380 3200 0 0 {name=lra7g lab=vcm}
+C {lab_pin.sym} 2420 3230 0 0 {name=lra7s lab=ar7}
+C {lab_pin.sym} 2420 3200 0 0 {name=lra7b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2800 3200 0 0 {name=MRA8 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2820 3170 0 0 {name=lra8d lab=ar7}
+C {lab_pin.sym} 2780 3200 0 0 {name=lra8g lab=vcm}
+C {lab_pin.sym} 2820 3230 0 0 {name=lra8s lab=ar8}
+C {lab_pin.sym} 2820 3200 0 0 {name=lra8b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3200 3200 0 0 {name=MRA9 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 3220 3170 0 0 {name=lra9d lab=ar8}
+C {lab_pin.sym} 3180 3200 0 0 {name=lra9g lab=vcm}
+C {lab_pin.sym} 3220 3230 0 0 {name=lra9s lab=ar9}
+C {lab_pin.sym} 3220 3200 0 0 {name=lra9b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3600 3200 0 0 {name=MRA10 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 3620 3170 0 0 {name=lra10d lab=ar9}
+C {lab_pin.sym} 3580 3200 0 0 {name=lra10g lab=vcm}
+C {lab_pin.sym} 3620 3230 0 0 {name=lra10s lab=ar10}
+C {lab_pin.sym} 3620 3200 0 0 {name=lra10b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 3200 0 0 {name=MRA11 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 4020 3170 0 0 {name=lra11d lab=ar10}
+C {lab_pin.sym} 3980 3200 0 0 {name=lra11g lab=vcm}
+C {lab_pin.sym} 4020 3230 0 0 {name=lra11s lab=ta}
+C {lab_pin.sym} 4020 3200 0 0 {name=lra11b lab=vss}
+T {pair A reference side, matches the row above} 4440 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 3600 0 0 {name=MSB1 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 0 {name=lsb1d lab=dcm}
+C {lab_pin.sym} -20 3600 0 0 {name=lsb1g lab=sensen}
+C {lab_pin.sym} 20 3630 0 0 {name=lsb1s lab=b1}
+C {lab_pin.sym} 20 3600 0 0 {name=lsb1b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 3600 0 0 {name=MSB2 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 420 3570 0 0 {name=lsb2d lab=b1}
+C {lab_pin.sym} 380 3600 0 0 {name=lsb2g lab=sensen}
+C {lab_pin.sym} 420 3630 0 0 {name=lsb2s lab=b2}
+C {lab_pin.sym} 420 3600 0 0 {name=lsb2b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 3600 0 0 {name=MSB3 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 820 3570 0 0 {name=lsb3d lab=b2}
+C {lab_pin.sym} 780 3600 0 0 {name=lsb3g lab=sensen}
+C {lab_pin.sym} 820 3630 0 0 {name=lsb3s lab=b3}
+C {lab_pin.sym} 820 3600 0 0 {name=lsb3b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 3600 0 0 {name=MSB4 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1220 3570 0 0 {name=lsb4d lab=b3}
+C {lab_pin.sym} 1180 3600 0 0 {name=lsb4g lab=sensen}
+C {lab_pin.sym} 1220 3630 0 0 {name=lsb4s lab=b4}
+C {lab_pin.sym} 1220 3600 0 0 {name=lsb4b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 3600 0 0 {name=MSB5 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1620 3570 0 0 {name=lsb5d lab=b4}
+C {lab_pin.sym} 1580 3600 0 0 {name=lsb5g lab=sensen}
+C {lab_pin.sym} 1620 3630 0 0 {name=lsb5s lab=b5}
+C {lab_pin.sym} 1620 3600 0 0 {name=lsb5b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 3600 0 0 {name=MSB6 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2020 3570 0 0 {name=lsb6d lab=b5}
+C {lab_pin.sym} 1980 3600 0 0 {name=lsb6g lab=sensen}
+C {lab_pin.sym} 2020 3630 0 0 {name=lsb6s lab=b6}
+C {lab_pin.sym} 2020 3600 0 0 {name=lsb6b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 3600 0 0 {name=MSB7 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2420 3570 0 0 {name=lsb7d lab=b6}
+C {lab_pin.sym} 2380 3600 0 0 {name=lsb7g lab=sensen}
+C {lab_pin.sym} 2420 3630 0 0 {name=lsb7s lab=b7}
+C {lab_pin.sym} 2420 3600 0 0 {name=lsb7b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2800 3600 0 0 {name=MSB8 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2820 3570 0 0 {name=lsb8d lab=b7}
+C {lab_pin.sym} 2780 3600 0 0 {name=lsb8g lab=sensen}
+C {lab_pin.sym} 2820 3630 0 0 {name=lsb8s lab=b8}
+C {lab_pin.sym} 2820 3600 0 0 {name=lsb8b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3200 3600 0 0 {name=MSB9 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 3220 3570 0 0 {name=lsb9d lab=b8}
+C {lab_pin.sym} 3180 3600 0 0 {name=lsb9g lab=sensen}
+C {lab_pin.sym} 3220 3630 0 0 {name=lsb9s lab=b9}
+C {lab_pin.sym} 3220 3600 0 0 {name=lsb9b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3600 3600 0 0 {name=MSB10 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 3620 3570 0 0 {name=lsb10d lab=b9}
+C {lab_pin.sym} 3580 3600 0 0 {name=lsb10g lab=sensen}
+C {lab_pin.sym} 3620 3630 0 0 {name=lsb10s lab=b10}
+C {lab_pin.sym} 3620 3600 0 0 {name=lsb10b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 3600 0 0 {name=MSB11 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 4020 3570 0 0 {name=lsb11d lab=b10}
+C {lab_pin.sym} 3980 3600 0 0 {name=lsb11g lab=sensen}
+C {lab_pin.sym} 4020 3630 0 0 {name=lsb11s lab=tb}
+C {lab_pin.sym} 4020 3600 0 0 {name=lsb11b lab=vss}
+T {pair B sense side, matches pair A} 4440 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 4000 0 0 {name=MRB1 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 20 3970 0 0 {name=lrb1d lab=dref}
+C {lab_pin.sym} -20 4000 0 0 {name=lrb1g lab=vcm}
+C {lab_pin.sym} 20 4030 0 0 {name=lrb1s lab=br1}
+C {lab_pin.sym} 20 4000 0 0 {name=lrb1b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 4000 0 0 {name=MRB2 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 420 3970 0 0 {name=lrb2d lab=br1}
+C {lab_pin.sym} 380 4000 0 0 {name=lrb2g lab=vcm}
+C {lab_pin.sym} 420 4030 0 0 {name=lrb2s lab=br2}
+C {lab_pin.sym} 420 4000 0 0 {name=lrb2b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 4000 0 0 {name=MRB3 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 820 3970 0 0 {name=lrb3d lab=br2}
+C {lab_pin.sym} 780 4000 0 0 {name=lrb3g lab=vcm}
+C {lab_pin.sym} 820 4030 0 0 {name=lrb3s lab=br3}
+C {lab_pin.sym} 820 4000 0 0 {name=lrb3b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 4000 0 0 {name=MRB4 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1220 3970 0 0 {name=lrb4d lab=br3}
+C {lab_pin.sym} 1180 4000 0 0 {name=lrb4g lab=vcm}
+C {lab_pin.sym} 1220 4030 0 0 {name=lrb4s lab=br4}
+C {lab_pin.sym} 1220 4000 0 0 {name=lrb4b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 4000 0 0 {name=MRB5 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1620 3970 0 0 {name=lrb5d lab=br4}
+C {lab_pin.sym} 1580 4000 0 0 {name=lrb5g lab=vcm}
+C {lab_pin.sym} 1620 4030 0 0 {name=lrb5s lab=br5}
+C {lab_pin.sym} 1620 4000 0 0 {name=lrb5b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 4000 0 0 {name=MRB6 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2020 3970 0 0 {name=lrb6d lab=br5}
+C {lab_pin.sym} 1980 4000 0 0 {name=lrb6g lab=vcm}
+C {lab_pin.sym} 2020 4030 0 0 {name=lrb6s lab=br6}
+C {lab_pin.sym} 2020 4000 0 0 {name=lrb6b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 4000 0 0 {name=MRB7 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2420 3970 0 0 {name=lrb7d lab=br6}
+C {lab_pin.sym} 2380 4000 0 0 {name=lrb7g lab=vcm}
+C {lab_pin.sym} 2420 4030 0 0 {name=lrb7s lab=br7}
+C {lab_pin.sym} 2420 4000 0 0 {name=lrb7b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2800 4000 0 0 {name=MRB8 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2820 3970 0 0 {name=lrb8d lab=br7}
+C {lab_pin.sym} 2780 4000 0 0 {name=lrb8g lab=vcm}
+C {lab_pin.sym} 2820 4030 0 0 {name=lrb8s lab=br8}
+C {lab_pin.sym} 2820 4000 0 0 {name=lrb8b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3200 4000 0 0 {name=MRB9 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 3220 3970 0 0 {name=lrb9d lab=br8}
+C {lab_pin.sym} 3180 4000 0 0 {name=lrb9g lab=vcm}
+C {lab_pin.sym} 3220 4030 0 0 {name=lrb9s lab=br9}
+C {lab_pin.sym} 3220 4000 0 0 {name=lrb9b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3600 4000 0 0 {name=MRB10 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 3620 3970 0 0 {name=lrb10d lab=br9}
+C {lab_pin.sym} 3580 4000 0 0 {name=lrb10g lab=vcm}
+C {lab_pin.sym} 3620 4030 0 0 {name=lrb10s lab=br10}
+C {lab_pin.sym} 3620 4000 0 0 {name=lrb10b lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 4000 0 0 {name=MRB11 L=0.9 W=16.8 nf=1 ad=4.872 as=4.872 pd=34.18 ps=34.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 4020 3970 0 0 {name=lrb11d lab=br10}
+C {lab_pin.sym} 3980 4000 0 0 {name=lrb11g lab=vcm}
+C {lab_pin.sym} 4020 4030 0 0 {name=lrb11s lab=tb}
+C {lab_pin.sym} 4020 4000 0 0 {name=lrb11b lab=vss}
+T {pair B reference side, matches pair A} 4440 3980 0 0 0.2 0.2 {}
+T {COMPENSATION} -40 4400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4600 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 4570 0 0 {name=lc1a lab=s1p}
+C {lab_pin.sym} 0 4630 0 0 {name=lc1b lab=zp}
+T {Cc 1.46 pF, GBW gm1/(2 pi Cc) about 100 MHz} 60 4510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4600 0 0 {name=C2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 4570 0 0 {name=lc2a lab=s1n}
+C {lab_pin.sym} 400 4630 0 0 {name=lc2b lab=zn}
+T {matches C1} 460 4510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 4600 0 0 {name=R1 L=3.135 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 4570 0 0 {name=lr1a lab=zp}
+C {lab_pin.sym} 800 4630 0 0 {name=lr1b lab=outp}
+C {lab_pin.sym} 780 4600 0 0 {name=lr1c lab=vss}
+T {Rz one 1 kOhm unit, above 1.25/gm2 = 0.28 kOhm} 860 4510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 4600 0 0 {name=R2 L=3.135 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 4570 0 0 {name=lr2a lab=zn}
+C {lab_pin.sym} 1200 4630 0 0 {name=lr2b lab=outn}
+C {lab_pin.sym} 1180 4600 0 0 {name=lr2c lab=vss}
+T {matches R1} 1260 4510 0 0 0.2 0.2 {}

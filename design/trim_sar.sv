@@ -12,16 +12,31 @@ module trim_sar (
 
     localparam int SETTLE_CYCLES = 6;
 
+    // The top bit is cmp_en, high in SETTLE and SEARCH only.
     typedef enum logic [1:0] {
-        START,
-        SETTLE,
-        SEARCH,
-        HOLD
+        START  = 2'b00,
+        SETTLE = 2'b10,
+        SEARCH = 2'b11,
+        HOLD   = 2'b01
     } state_t;
 
+    logic [1:0] release_sync;
+    logic       running;
     state_t     state;
     logic [2:0] count;
     logic [5:0] trial;  // one-hot, the bit under decision
+
+    // RESET SYNCHRONISER
+    // Reset asserts at once but releases through two flops, so the state
+    // machine leaves reset on one clean edge wherever rst_n rises.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign running = release_sync[1];
 
     // SEARCH SEQUENCE
     // The comparator is sampled on the rising edge after the falling edge
@@ -29,19 +44,16 @@ module trim_sar (
     // cycle earlier.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state  <= START;
-            count  <= '0;
-            trial  <= 6'b100000;
-            code   <= 6'b100000;
-            half   <= 1'b1;
-            cmp_en <= 1'b0;
-            done   <= 1'b0;
-        end else begin
+            state <= START;
+            count <= '0;
+            trial <= 6'b100000;
+            code  <= 6'b100000;
+            half  <= 1'b1;
+            done  <= 1'b0;
+        end else if (running) begin
             case (state)
-                START: begin
-                    state  <= SETTLE;
-                    cmp_en <= 1'b1;
-                end
+                START:
+                    state <= SETTLE;
 
                 SETTLE: begin
                     if (count == 3'(SETTLE_CYCLES - 1))
@@ -54,10 +66,9 @@ module trim_sar (
                     code  <= (cmp ? code : code & ~trial) | (trial >> 1);
                     trial <= trial >> 1;
                     if (trial[0]) begin
-                        state  <= HOLD;
-                        half   <= 1'b0;
-                        cmp_en <= 1'b0;
-                        done   <= 1'b1;
+                        state <= HOLD;
+                        half  <= 1'b0;
+                        done  <= 1'b1;
                     end
                 end
 
@@ -65,5 +76,7 @@ module trim_sar (
             endcase
         end
     end
+
+    assign cmp_en = state[1];
 
 endmodule

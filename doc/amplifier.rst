@@ -18,13 +18,12 @@ the lvt device keeps the tail above 0.25 V.
 
 The pair's gds is 4.3 uS at L = 4 um and does not fall further with a longer
 channel (4.3 uS at L = 8 um in the same sweep), so it sets the ceiling on the
-stage-1 gain. The loads were therefore made long enough to sit well below it.
-Each load has two parts in parallel:
+stage-1 gain. Each load has two parts in parallel:
 
-- a fixed part (M6, M7, 30 uA, L = 12 um) mirrored from the fixed-load diode
+- a fixed part (M6, M7, 10 uA, L = 12 um) mirrored from the fixed-load diode
   M10;
-- a controlled part (M8, M9, 20 uA, L = 3 um) mirrored 1:2 from the CMFB
-  output-side diode M11, which carries 40 uA.
+- a controlled part (M8, M9, 40 uA, L = 1.5 um) mirrored 1:2 from the CMFB
+  output-side diode M11, which carries 80 uA.
 
 The fixed-load diode is fed by M5, which has twice the width of the ``ib``
 diode M4 at the same L. M5 has a cascode (M43) whose gate is at ``vcm``. M43 is an
@@ -33,7 +32,7 @@ tail's VDS at every corner and the fixed loads track the tail. Without it the
 fixed current followed the supply (see the note on fixed-load supply
 tracking).
 
-Stage 2 is a pfet_01v8_lvt common source (M13, M14, 800/1) with an NMOS sink
+Stage 2 is a pfet_01v8_lvt common source (M13, M14, 1000/1) with an NMOS sink
 (M15, M16, 302/1) on each side, at 350 uA and gm2 = 4.46 mS. The 1 um channel
 is there for gain and to hold the stage-2 VSG at 0.37 V or more at ff_hot,
 which keeps the stage-1 loads saturated. Stage 2 has no cascode. The Miller
@@ -44,7 +43,9 @@ Every NMOS mirror is referred to M4 (W/L = 20/4). The devices that set the
 stage-1 current balance (M3 to M5, M17, M18, M43) use L = 4 um, and the PMOS
 fixed loads and their diode use L = 12 um. The sinks use L = 1 um, so their
 width was set from the simulated current. The fixed-load width was trimmed
-once at tt to centre the output common mode.
+once at tt to centre the output common mode. The kit's models bin W up to
+1000 um, so the wider PMOS devices are split into equal parallel parts
+(M8A and M8B, M11A to M11C), which LVS merges.
 
 CMFB
 ----
@@ -56,19 +57,32 @@ reference-side drains feed the matched diode M12 to keep the drain voltages of
 each pair equal. A rising output common mode raises the load current, so the
 stage-1 outputs rise and stage 2 pulls up less.
 
-Each sense device is a stack of six nfet_03v3_nvt of W/L = 8.4/0.9, because
-the kit bins the native device only up to L = 0.9 um. Each pair has a 40 uA
-tail (M17, M18). The simulated transconductance from a common-mode step on
-both sense gates into M11 is gm_s = 108.8 uS, so each stack runs at
-gm/ID = 5.4 and each controlled load sees 54 uS. The pair's linear range is
-V_lin = (1.13 to 1.74)/(gm/ID), which gives 0.21 to 0.32 V against a swing of
-0.25 V on each output.
+Each sense device is a stack of eleven nfet_03v3_nvt of W/L = 16.8/0.9
+(MSA1 to MSA11 for the pair A sense side, MRA, MSB and MRB for the others),
+because the kit bins the native device only up to L = 0.9 um. Each pair has an
+80 uA tail (M17, M18). The stack was sized from the pair's linear range,
+V_lin = 1.13/(gm/ID) at the conservative end, which must cover the 0.25 V
+swing of each output. With the real body effect the stacks run at gm/ID 4.0
+at tt and 4.5 at ss_cold, which gives 0.28 V and 0.25 V (table below). The
+longer stack costs tail headroom: at the negative peak of the swing the
+reference side carries most of the tail current, and the tail node of that
+pair falls to 0.24 V at ss_cold, with 0.13 V of VDS - VDSAT left on M18.
 
-The diodes M11 and M12 are 240/3, wider than their current needs, so that
-they run near weak inversion and keep ``dcm`` high enough for the top device
-of each sense stack. At tt with the output at the positive peak of 1 Vpp the
-top device (M19) has VDS - VDSAT = 0.19 V. At ss_cold it is -73 mV, which
-misses the 50 mV budget (see the note on CMFB diode headroom).
+The CMFB's gain against the set-point errors of stage 1 is the controlled
+current times (gm/ID)/2 of the sense devices, so the controlled part carries
+four fifths of each load. The fixed mirror chain (M5, M10, M6) then moves the
+set point far less, and the spread is set by the diode mirror M11 to M8 and
+by the tail M3 (see the note on the CM set point over mismatch).
+
+The diodes and controlled loads are pfet_01v8_lvt at W/L = 1600 (M11) and 800
+(M8) with L = 1.5 um, which puts them in weak inversion. The top sense device
+is saturated only while ``dcm`` stays above its gate by less than the native
+device's threshold, and the threshold is about 0.23 V with body effect at
+ss_cold, so ``dcm`` must reach about 1.0 V there. The ``headroom_op`` bench
+forces the outputs to 1.15 V and 0.65 V and reads VDS - VDSAT of the top sense
+device from a replica at its node voltages. The short channel keeps the
+capacitance of ``dcm`` low enough for the CM margin, at the cost of output
+resistance in stage 1 (see the note on the gain error).
 
 The sense gates are on their own ports, so the loop benches can break each
 loop between the stage-2 drain and the node that carries the sense gate.
@@ -89,133 +103,13 @@ ends its line in its own NMOS diode.
 Operating point
 ---------------
 
-The table comes from an ``.op`` of the ``closed_loop`` testbench circuit at tt
-(1.8 V, 27 C) with zero input, run with plain ngspice on the schematic
-netlists. VGS and VDS are magnitudes.
+The tables come from ``make optable`` (``scripts/op_table.tcl``), an ``.op``
+of the closed-loop circuit at tt with zero input on the schematic netlists,
+plain ngspice with the kit's ``sky130.lib.spice``. Every size in them is read
+from the ``ota_core`` netlist. VGS and VDS are magnitudes, and a split device
+shows the current of all its parts.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - Type, W/L (um)
-     - ID (uA)
-     - gm/ID (1/V)
-     - VGS (V)
-     - VDS (V)
-     - VDSAT (V)
-   * - M1, M2 input pair
-     - nfet_01v8_lvt, 280/4
-     - 49.9
-     - 18.6
-     - 0.545
-     - 0.897
-     - 0.081
-   * - M3 tail
-     - nfet_01v8, 200/4
-     - 99.7
-     - 14.4
-     - 0.659
-     - 0.355
-     - 0.124
-   * - M4 ib diode
-     - nfet_01v8, 20/4
-     - 10.1
-     - 14.4
-     - 0.659
-     - 0.659
-     - 0.124
-   * - M5 fixed-load feed
-     - nfet_01v8, 40/4
-     - 19.9
-     - 14.4
-     - 0.659
-     - 0.356
-     - 0.124
-   * - M43 cascode of M5
-     - nfet_01v8_lvt, 116/4
-     - 19.9
-     - 18.8
-     - 0.544
-     - 0.765
-     - 0.080
-   * - M6, M7 fixed load
-     - pfet_01v8_lvt, 361.7/12
-     - 29.9
-     - 8.7
-     - 0.679
-     - 0.548
-     - 0.184
-   * - M10 fixed-load diode
-     - pfet_01v8_lvt, 240/12
-     - 19.9
-     - 8.7
-     - 0.679
-     - 0.679
-     - 0.184
-   * - M8, M9 controlled load
-     - pfet_01v8_lvt, 120/3
-     - 20.0
-     - 11.2
-     - 0.596
-     - 0.548
-     - 0.142
-   * - M11 CMFB diode
-     - pfet_01v8_lvt, 240/3
-     - 40.0
-     - 11.1
-     - 0.596
-     - 0.596
-     - 0.142
-   * - M13, M14 stage 2
-     - pfet_01v8_lvt, 800/1
-     - 349.8
-     - 12.8
-     - 0.548
-     - 0.901
-     - 0.116
-   * - M15, M16 sink
-     - nfet_01v8, 302/1
-     - 350.0
-     - 16.6
-     - 0.659
-     - 0.899
-     - 0.099
-   * - M17, M18 CMFB tail
-     - nfet_01v8, 80/4
-     - 40.1
-     - 14.4
-     - 0.659
-     - 0.461
-     - 0.124
-   * - M19 top of sense stack
-     - nfet_03v3_nvt, 8.4/0.9
-     - 20.0
-     - 12.8
-     - 0.220
-     - 0.525
-     - 0.126
-
-.. list-table::
-   :header-rows: 1
-
-   * - Node
-     - Voltage (V)
-   * - Stage-1 outputs ``s1p``, ``s1n``
-     - 1.252
-   * - Stage-1 tail
-     - 0.355
-   * - CMFB diodes ``dcm``, ``dref``
-     - 1.204
-   * - CMFB tails ``ta``, ``tb``
-     - 0.461
-   * - Fixed-load gate ``pfix``
-     - 1.121
-   * - ``ib_ota``
-     - 0.659
-
-At ff_hot (1.98 V, 85 C) the same run puts the stage-1 outputs at 1.609 V, so
-the loads have a VSD of 0.371 V against a VDSAT of 0.22 V (fixed) and 0.17 V
-(controlled).
+.. include:: amplifier_op.rst
 
 Results
 -------

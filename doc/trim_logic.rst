@@ -4,8 +4,9 @@ Trim logic
 The trim search is a small synchronous state machine in SystemVerilog
 (``trim_sar``). It sets the 6-bit code of the trim DAC at start-up from the
 sign of the channel output, one bit per clock cycle, most significant bit
-first. Every register has an asynchronous active-low reset. In the channel
-bench the logic runs inside ngspice through ``d_cosim`` and Icarus.
+first. Every register is cleared at once by the active-low reset, and the
+release reaches the state machine through a two-flop synchroniser. In the
+channel bench the logic runs inside ngspice through ``d_cosim`` and Icarus.
 
 Ports
 -----
@@ -14,7 +15,7 @@ Ports
 Port     Direction Function
 ======== ========= =====================================================
 clk      in        1 MHz search clock, rising edge active
-rst_n    in        asynchronous reset, active low
+rst_n    in        reset, active low, released through two flops
 cmp      in        latch output, 1 when ``outp > outn``
 code     out [5:0] DAC code, bits ``d5`` to ``d0``
 half     out       half unit of the DAC, on during the search
@@ -23,7 +24,9 @@ done     out       search finished, code held
 ======== ========= =====================================================
 
 All outputs come straight from flip-flops, so the DAC and preamp inputs never
-see a decoding glitch.
+see a decoding glitch. ``cmp_en`` is the top bit of the state register, high
+in the settling and search states only, so it cannot disagree with the
+state.
 
 Sequence
 --------
@@ -35,28 +38,30 @@ rising edge at which ``rst_n`` is already high.
 Edge        Action                      code   half   cmp_en
 =========== =========================== ====== ====== ======
 reset       all registers reset         100000 1      0
-1           ``cmp_en`` raised           100000 1      1
-2 to 7      mid-code held, preamp       100000 1      1
+1 and 2     release passes the          100000 1      0
+            synchroniser
+3           ``cmp_en`` raised           100000 1      1
+4 to 9      mid-code held, preamp       100000 1      1
             settles for 6 cycles
-8           bit 5 decided, bit 4 set    ?10000 1      1
-9 to 12     bits 4 to 1 decided, next   ...    1      1
+10          bit 5 decided, bit 4 set    ?10000 1      1
+11 to 14    bits 4 to 1 decided, next   ...    1      1
             bit set
-13          bit 0 decided, ``done``     final  0      0
+15          bit 0 decided, ``done``     final  0      0
             raised
 =========== =========================== ====== ====== ======
 
 Bit 5 is already set at reset, so mid-code is the trial for bit 5 and no edge
-is spent setting it. The trial is held from edge 1 to edge 8, and the
-decision registered on edge 8 comes from the latch that fired on the falling
-edge between edges 7 and 8. Every later trial is set on one rising edge and
+is spent setting it. The trial is held from reset to edge 10, and the
+decision registered on edge 10 comes from the latch that fired on the falling
+edge between edges 9 and 10. Every later trial is set on one rising edge and
 decided on the next, with the latch firing on the falling edge in between.
 The decision for a bit is therefore always the one made on that bit's own
 trial. This avoids the one-edge fault in finding 2 of the design review.
 
 At each decision ``cmp = 1`` means the trim is still too small and the bit is
-kept, and ``cmp = 0`` clears it. After edge 13 the state machine stays in its
+kept, and ``cmp = 0`` clears it. After edge 15 the state machine stays in its
 hold state and no output changes until the next reset. An offset beyond the
-trim range simply ends at code 0 or 63, with ``done`` raised on edge 13 as
+trim range simply ends at code 0 or 63, with ``done`` raised on edge 15 as
 usual.
 
 ``half`` = 1 steers the half unit to ``ion``, against the trim, and 0 steers
@@ -65,6 +70,17 @@ on the highest level at or below the target. With the half unit against the
 trim during the search and with it at ``done``, that level rises by half a
 step and the residual is centred within half a step. The DAC and the model
 must keep the same direction.
+
+Reset release
+-------------
+
+``rst_n`` may rise at any phase of the clock. The synchroniser and the state
+register are both cleared by ``rst_n`` directly, and the state register
+moves only once the second synchroniser flop is set, so every state bit and
+every output leaves reset on the same edge. A release within the recovery
+time of edge 1 can leave the first synchroniser flop metastable. It resolves
+within the period, and the whole sequence then starts on edge 1 or one cycle
+later.
 
 Timing in the channel bench
 ---------------------------
@@ -76,20 +92,20 @@ microseconds (50% duty, 2 ns edges) and releases ``rst_n`` at 3.0 us.
 Event                            Time (us)
 ================================ ==========
 reset release                    3.0
-edge 1, ``cmp_en`` rises         3.5
-latch for bit 5 fires            10.0
-edge 8, bit 5 registered         10.5
-latch for bit 0 fires            15.0
-edge 13, ``done`` rises          15.5
+edge 1                           3.5
+edge 3, ``cmp_en`` rises         5.5
+latch for bit 5 fires            12.0
+edge 10, bit 5 registered        12.5
+latch for bit 0 fires            17.0
+edge 15, ``done`` rises          17.5
 ================================ ==========
 
 The analog path has half a period (500 ns) from a code change to the latch
-decision. Reset must be released well clear of a rising edge, because the
-release is asynchronous to the clock. The bench's 500 ns margin is ample.
+decision.
 
-The bridges add about 3 ns to every edge. The input bridges switch between
-0.8 V and 1.0 V with 1 ns delay, and the output bridges swing from 0 to
-``vdd`` with 2 ns rise and fall times.
+The bridges add about 3 ns to every edge. The input bridges switch at a
+single threshold of 0.9 V with 1 ns delay, and the output bridges swing from
+0 to ``vdd`` with 2 ns rise and fall times.
 
 Co-simulation
 -------------
@@ -118,29 +134,36 @@ Verification
 ``tests/logic/run.tcl`` builds the logic and runs these checks in Icarus,
 Yosys and plain ngspice. It exits non-zero when any of them fails.
 
-* The self-checking testbench runs 98 searches against a comparator model.
+* The self-checking testbench runs 122 searches against a comparator model.
   The model fires on the falling edge and answers 1 when the net trim is below
   the target, with the net trim in quarter steps taken as ``2 code - 63.5``
   with the half unit on and ``2 code - 62.5`` with it off. The targets lie
   beyond both ends, a quarter step either side of the boundaries of twelve
   codes, and in the middle of every code. Each search must end at the highest
   code whose half-on net trim is at most the target, must raise ``done``
-  exactly once on edge 13, and must hold ``cmp_en``, ``half`` and the
-  mid-code as in the sequence above. Inside the range the residual with the
-  half unit off must be within one quarter step. One search is reset at
-  edge 10, and the outputs must return to their reset values at once.
+  exactly once on edge 15, and must hold ``cmp_en``, ``half`` and the
+  mid-code as in the sequence above. ``cmp_en`` must also be high at every
+  falling edge on which the latch decides a bit. Inside the range the
+  residual with the half unit off must be within one quarter step. One
+  search is reset at edge 12, and the outputs must return to their reset
+  values at once.
+* The same testbench releases the reset at twelve phases of the clock, from
+  700 ns before a rising edge to 300 ns after it, among them 1 ns, 0.5 ns,
+  0.1 ns and 1 ps on either side of the edge, with the targets of codes 41
+  and 22. Icarus models no metastability, so these cases check the edge
+  count and the outputs, not how the synchroniser resolves.
 * The reset test holds ``rst_n`` low with the comparator unknown, clocks the
   logic, and counts every output bit that is x or z (``reset_unknowns``) and
   every output that differs from its reset value.
 * A deliberate test case runs the same testbench with a comparator that
   answers one period late. It must report failures, and the script counts
   that as a pass of the planted case.
-* Yosys synthesises ``trim_sar`` from the RTL alone (53 generic cells,
+* Yosys synthesises ``trim_sar`` from the RTL alone (52 generic cells,
   21 of them flip-flops).
 * ``tests/logic/cosim_smoke.sp`` runs the compiled wrapper through
   ``d_cosim`` against a behavioural channel made of B sources and XSPICE
   gates, with an offset of -9 quarter steps. It must end at code 27 with
-  ``done`` rising at 15.5 us and the half unit off.
+  ``done`` rising at 17.5 us and the half unit off.
 
 Ties between the net trim and the target are not tested, because the latch
 decision is undefined there.

@@ -38,21 +38,21 @@ cload5 d5 0 5f
 .control
 set num_threads=1
 save clk done half code diff
-tran 10n 18u
+tran 10n 20u
 
 * The offset of -9 units lies between the half-on net trims of codes 27
-* and 28, so the search must end at 27 with done at the 13th rising edge
-* after release (15.5 us).
+* and 28, so the search must end at 27 with done at the 15th rising edge
+* after release (17.5 us).
 let expected = 27
 let tdone = -1
 meas tran tdone when v(done)=0.9 rise=1
 let final = -1
-meas tran final find v(code) at=17u
+meas tran final find v(code) at=19u
 let halfon = -1
-meas tran halfon find v(half) at=17u
+meas tran halfon find v(half) at=19u
 let residual = -100
-meas tran residual find v(diff) at=17u
-if tdone < 15.5u or tdone > 15.55u
+meas tran residual find v(diff) at=19u
+if tdone < 17.5u or tdone > 17.55u
   echo "error: done rose at $&tdone s"
   quit 1
 end

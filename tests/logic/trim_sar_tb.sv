@@ -2,8 +2,10 @@
 
 module trim_sar_tb;
 
-    localparam int  DONE_EDGE   = 13;    // rising edges after reset release
-    localparam int  RUN_EDGES   = 20;
+    localparam int  ENABLE_EDGE = 3;     // rising edges after reset release
+    localparam int  SEARCH_EDGE = 10;
+    localparam int  DONE_EDGE   = 15;
+    localparam int  RUN_EDGES   = 22;
     localparam real PERIOD      = 1000.0;
 
     logic       clk = 1'b0;
@@ -19,6 +21,7 @@ module trim_sar_tb;
     bit  previous_decision;
     int  failures = 0;
     int  done_rises = 0;
+    int  edge_now = 0;  // rising edges since release, 0 in reset
 
     trim_sar dut (.*);
 
@@ -42,6 +45,8 @@ module trim_sar_tb;
     endfunction
 
     always @(negedge clk) begin
+        if (edge_now >= SEARCH_EDGE - 1 && edge_now < DONE_EDGE)
+            check(cmp_en === 1'b1, "preamp off when the latch fired");
         if (late) begin
             cmp <= previous_decision;
             previous_decision <= net_trim(code, half) < target;
@@ -75,33 +80,39 @@ module trim_sar_tb;
               {"reset state ", when});
     endtask
 
-    // One search from reset to a held code. Reset is released 300 ns before a
-    // rising edge so that edge 1 is the first one that sees rst_n high.
-    task automatic search(input real goal, input int abort_edge);
+    // One search from reset to a held code. Reset is released at phase ns
+    // from a rising edge, and edge 1 is the first one that sees rst_n high.
+    // A phase of 0 is a race in Icarus and is not used.
+    task automatic search(input real goal, input real phase, input int abort_edge);
         int  want;
         real residual;
 
         target = goal;
         want = expected_code(goal);
+        edge_now = 0;
         @(posedge clk);
         #100 rst_n = 1'b0;
         #1 check_reset_state("after assertion");
         @(posedge clk);
         #1 check_reset_state("with clock running");
-        @(negedge clk);
-        #200 rst_n = 1'b1;
+        @(posedge clk);
+        #(PERIOD + phase) rst_n = 1'b1;
         done_rises = 0;
-        #1 check_reset_state("at release");
+        check_reset_state("at release");
 
         for (int edge_count = 1; edge_count <= RUN_EDGES; edge_count++) begin
             @(posedge clk);
+            edge_now = edge_count;
             #1;
             if (edge_count == abort_edge) begin
                 rst_n = 1'b0;
+                edge_now = 0;
                 #1 check_reset_state("after a reset during the search");
                 return;
             end
-            if (edge_count < DONE_EDGE) begin
+            if (edge_count < ENABLE_EDGE) begin
+                check_reset_state("while the release is synchronised");
+            end else if (edge_count < DONE_EDGE) begin
                 check(done === 1'b0, "done early");
                 check(half === 1'b1, "half unit off early");
                 check(cmp_en === 1'b1, "cmp_en low during the search");
@@ -111,9 +122,10 @@ module trim_sar_tb;
                 check(cmp_en === 1'b0, "cmp_en still high");
                 check(code === 6'(want), $sformatf("final code, expected %0d", want));
             end
-            if (edge_count <= 7)
+            if (edge_count < SEARCH_EDGE)
                 check(code === 6'b100000, "mid-code not held while settling");
         end
+        edge_now = 0;
         check(done_rises == 1, $sformatf("done rose %0d times", done_rises));
 
         // Inside the range the residual with the half unit off is within one unit.
@@ -126,6 +138,13 @@ module trim_sar_tb;
     // TARGETS
     real        targets[$];
     logic [5:0] boundary_codes[12] = '{0, 1, 2, 15, 16, 31, 32, 33, 47, 48, 62, 63};
+
+    // RELEASE PHASES
+    // Offsets of the reset release from a rising edge in ns, including the
+    // last and first nanosecond about the edge.
+    real        phases[$] = '{-300.0, -700.0, -500.0, -1.0, -0.5, -0.1, -0.001,
+                              0.001, 0.1, 0.5, 1.0, 300.0};
+    int         searches = 0;
 
     initial begin
         rst_n = 1'b0;
@@ -147,14 +166,24 @@ module trim_sar_tb;
 
         #1 check_reset_state("at time zero");
 
-        foreach (targets[index])
-            search(targets[index], 0);
+        foreach (targets[index]) begin
+            search(targets[index], -300.0, 0);
+            searches++;
+        end
+
+        // release at every phase, for the codes of the channel bench
+        foreach (phases[index]) begin
+            search(net_trim(6'd41, 1'b1) + 1.0, phases[index], 0);
+            search(net_trim(6'd22, 1'b1) + 1.0, phases[index], 0);
+            searches += 2;
+        end
 
         // reset in the middle of a search, then a clean search
-        search(10.0, 10);
-        search(10.0, 0);
+        search(10.0, -300.0, 12);
+        search(10.0, -300.0, 0);
+        searches += 2;
 
-        $display("searches = %0d", targets.size() + 2);
+        $display("searches = %0d", searches);
         $display("failures = %0d", failures);
         if (failures > 0)
             $fatal(1, "trim_sar_tb: %0d failed checks", failures);

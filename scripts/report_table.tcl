@@ -1,0 +1,203 @@
+#!/usr/bin/env tclsh
+# Usage: report_table.tcl corners|samples RUN TITLE COMMAND > FILE.rst
+# RUN is the output folder of a signoff sim or run, which holds spec/values.csv
+# and spec/table.md.
+
+namespace eval report {}
+
+proc report::read_lines {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [string trim [read $handle]]
+    close $handle
+    if {$text eq ""} {
+        error "$path is empty"
+    }
+    split $text \n
+}
+
+# VALUES
+# One list {row where value unit netlist} for each line after the header.
+proc report::values {path} {
+    set lines [read_lines $path]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header [lindex $lines 0]"
+    }
+    set entries {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: cannot read line: $line"
+        }
+        lassign $fields row where value unit netlist
+        if {$row eq "" || $where eq "" || ![string is double -strict $value]} {
+            error "$path: cannot read line: $line"
+        }
+        lappend entries $fields
+    }
+    if {[llength $entries] == 0} {
+        error "$path holds no values"
+    }
+    return $entries
+}
+
+# ROW DESCRIPTIONS
+# table.md gives each row's words, limit and status, in the order of the
+# configuration. A row is matched to its words by position among the rows
+# that values.csv names, so both files must come from the same run.
+proc report::descriptions {path} {
+    set rows {}
+    foreach line [read_lines $path] {
+        set cells [lrange [split $line |] 1 end-1]
+        if {[llength $cells] != 8} {
+            error "$path: cannot read line: $line"
+        }
+        set cells [lmap cell $cells {string trim $cell}]
+        if {[lindex $cells 0] in {Row ---} || [string match -* [lindex $cells 0]]} {
+            continue
+        }
+        lappend rows [list [lindex $cells 0] [lindex $cells 1] [lindex $cells 7]]
+    }
+    return $rows
+}
+
+# STATISTICS
+proc report::statistics {numbers} {
+    set count [llength $numbers]
+    if {$count < 2} {
+        error "a spread needs at least two samples, found $count"
+    }
+    set sum 0.0
+    foreach number $numbers {
+        set sum [expr {$sum + $number}]
+    }
+    set mean [expr {$sum/$count}]
+    set squares 0.0
+    foreach number $numbers {
+        set squares [expr {$squares + ($number - $mean)**2}]
+    }
+    set sigma [expr {sqrt($squares/($count - 1))}]
+    list $count $mean $sigma [tcl::mathfunc::min {*}$numbers] [tcl::mathfunc::max {*}$numbers]
+}
+
+# A limit as table.md writes it: "at most 15", "at least 3", or both.
+proc report::outside {value limit} {
+    set low ""
+    set high ""
+    regexp {at least (-?[0-9.eE+-]+)} $limit -> low
+    regexp {at most (-?[0-9.eE+-]+)} $limit -> high
+    if {$low eq "" && $high eq ""} {
+        error "cannot read the limit '$limit'"
+    }
+    expr {($low ne "" && $value < $low) || ($high ne "" && $value > $high)}
+}
+
+proc report::number {value} {
+    format %.4g $value
+}
+
+# TABLES
+proc report::table {mode run} {
+    set entries [values [file join $run spec values.csv]]
+    set words [descriptions [file join $run spec table.md]]
+
+    set order {}
+    foreach entry $entries {
+        set row [lindex $entry 0]
+        if {$row ni $order} {
+            lappend order $row
+        }
+        dict lappend found $row $entry
+    }
+    if {[llength $order] != [llength $words]} {
+        error "values.csv names [llength $order] rows and table.md [llength $words]"
+    }
+
+    set lines {}
+    if {$mode eq "corners"} {
+        set corners {}
+        foreach entry $entries {
+            set where [lindex $entry 1]
+            if {![string match "* sample *" $where] && $where ni $corners} {
+                lappend corners $where
+            }
+        }
+        lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Row" "     - Limit"
+        foreach corner $corners {
+            lappend lines "     - $corner"
+        }
+        lappend lines "     - Status"
+        foreach row $order description $words {
+            lassign $description about limit status
+            set value_at {}
+            foreach entry [dict get $found $row] {
+                lassign $entry - where value unit
+                if {![string match "* sample *" $where]} {
+                    dict set value_at $where [number $value]
+                }
+            }
+            if {[dict size $value_at] == 0} {
+                continue
+            }
+            lappend lines "   * - $row" "     - $limit $unit"
+            foreach corner $corners {
+                lappend lines "     - [expr {[dict exists $value_at $corner] ? [dict get $value_at $corner] : {}}]"
+            }
+            lappend lines "     - $status"
+        }
+    } elseif {$mode eq "samples"} {
+        lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Row" "     - Limit" \
+            "     - Samples" "     - Mean" "     - Sigma" "     - Least" "     - Greatest" "     - Outside"
+        set any 0
+        foreach row $order description $words {
+            lassign $description about limit status
+            set numbers {}
+            set misses {}
+            foreach entry [dict get $found $row] {
+                lassign $entry - where value unit
+                if {[string match "* sample *" $where]} {
+                    lappend numbers $value
+                    if {[outside $value $limit]} {
+                        lappend misses "[lindex $where end] ([number $value])"
+                    }
+                }
+            }
+            if {[llength $numbers] == 0} {
+                continue
+            }
+            set any 1
+            lassign [statistics $numbers] count mean sigma least greatest
+            lappend lines "   * - $row" "     - $limit $unit" "     - $count" "     - [number $mean]" \
+                "     - [number $sigma]" "     - [number $least]" "     - [number $greatest]" \
+                "     - [expr {[llength $misses] ? [join $misses {, }] : {none}}]"
+        }
+        if {!$any} {
+            error "no row of the run has samples"
+        }
+    } else {
+        error "unknown table $mode"
+    }
+    join $lines \n
+}
+
+proc report::main {arguments} {
+    if {[llength $arguments] != 4} {
+        error "usage: report_table.tcl corners|samples RUN TITLE COMMAND"
+    }
+    lassign $arguments mode run title command
+    set table [table $mode $run]
+    puts ".. Generated by scripts/report_table.tcl from the run below; do not edit.\n"
+    puts $title
+    puts [string repeat = [string length $title]]
+    puts "\nThe table comes from\n\n    $command\n"
+    puts $table
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {report::main $argv} message]} {
+        puts stderr "report_table: $message"
+        exit 1
+    }
+}
