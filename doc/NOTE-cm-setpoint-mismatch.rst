@@ -31,5 +31,24 @@ still above the 2 mV set-point budget. The CM crossover rose to 9.4 MHz with
 A further step needs larger controlled-load devices, whose gate capacitance
 lowers the CMFB diode pole, or a larger Cc.
 
-The cell has changed since, for the gain and the fast corners. Its present
-load split and the set-point spread over the seeds are in the amplifier note.
+Second fix
+----------
+
+The spread had come back to 3.6 mV (1 sigma) over the 12 seeds after the
+cell was changed for the gain and the fast corners. A gate-offset sensitivity
+run (a 1 mV source in series with each gate, one at a time, with the kit's
+Pelgrom coefficients for the sigma of each device; plain ngspice on scratch
+netlists, not kept) put 80 % of the variance in four places: the fixed-load
+feed M5, the diode mirror M11 to M8, the tail M3 and the fixed-load diode M10.
+
+- The controlled loads carry 40 uA of the 50 uA again and the fixed loads
+  10 uA, so the errors of the fixed chain (M5, M10, M6) fall by a factor of
+  five in the set point.
+- The CMFB tails are 80 uA, so M11 can be twice as large for the same diode
+  pole, and the sense stacks are eleven devices of 16.8/0.9.
+
+Over the 12 seeds at tt the set point now spreads by 2.70 mV (1 sigma) and
+the largest shift is 5.92 mV (``signoff sim signoff/tapvane.toml cm_shift
+startup --corner tt``, schematic). The diode mirror and the tail M3 are left,
+and a larger mirror lowers the CM margin (see the note on the CMFB mirror
+length), so the 2 mV budget is still missed.

@@ -24,7 +24,7 @@ ff_hot, where the loads need a VDSAT of 0.21 to 0.23 V. An ``.op`` of the
 Fix
 ---
 
-- Stage 2 is now 800/1 at 350 uA. The longer channel raises its VSG to
+- Stage 2 is now 1000/1 at 350 uA. The longer channel raises its VSG to
   0.371 V at ff_hot and 0.548 V at tt, and it cuts the device's gds from
   141 uS to 64 uS.
 - Each load is now a fixed part of 30 uA at L = 12 um and a controlled part of

@@ -23,7 +23,14 @@ stage-1 gain. Each load has two parts in parallel:
 - a fixed part (M6, M7, 10 uA, L = 12 um) mirrored from the fixed-load diode
   M10;
 - a controlled part (M8, M9, 40 uA, L = 1.5 um) mirrored 1:2 from the CMFB
-  output-side diode M11, which carries 80 uA.
+  output-side diode M11, which carries 80 uA, with a cascode (M44, M45).
+
+The cascode's gate ``pcas`` is one cascode VSG below ``rep``, the drain of a
+replica of M11 (M46) at 10 uA, and the cascode bias diode M47 is a replica of
+M44 at its current density. The source of each cascode therefore follows
+``dcm``, so M8 and M9 have the VSD of M11 at every corner and the mirror
+ratio does not depend on the stage-1 output voltage. Without the cascode the
+controlled loads (gds 9.6 uS each at tt) set the stage-1 output resistance.
 
 The fixed-load diode is fed by M5, which has twice the width of the ``ib``
 diode M4 at the same L. M5 has a cascode (M43) whose gate is at ``vcm``. M43 is an
@@ -76,13 +83,14 @@ by the tail M3 (see the note on the CM set point over mismatch).
 
 The diodes and controlled loads are pfet_01v8_lvt at W/L = 1600 (M11) and 800
 (M8) with L = 1.5 um, which puts them in weak inversion. The top sense device
-is saturated only while ``dcm`` stays above its gate by less than the native
-device's threshold, and the threshold is about 0.23 V with body effect at
-ss_cold, so ``dcm`` must reach about 1.0 V there. The ``headroom_op`` bench
+is saturated only while ``dcm`` is less than the native device's threshold
+below its gate, and that threshold is about 0.23 V with body effect at
+ss_cold, so ``dcm`` must reach about 1.0 V there at the 1.15 V peak. The ``headroom_op`` bench
 forces the outputs to 1.15 V and 0.65 V and reads VDS - VDSAT of the top sense
 device from a replica at its node voltages. The short channel keeps the
-capacitance of ``dcm`` low enough for the CM margin, at the cost of output
-resistance in stage 1 (see the note on the gain error).
+capacitance of ``dcm`` low enough for the CM margin, and the cascode makes up
+the output resistance that the short channel costs (see the note on the CMFB
+mirror length).
 
 The sense gates are on their own ports, so the loop benches can break each
 loop between the stage-2 drain and the node that carries the sense gate.

@@ -19,6 +19,7 @@ set rows {
     {M6, M7}           {fixed load}          XM6
     {M10}              {fixed-load diode}    XM10
     {M8, M9}           {controlled load}     XM8A
+    {M44, M45}         {cascode of M8}       XM44
     {M11, M12}         {CMFB diode}          XM11A
     {M13, M14}         {stage 2}             XM13
     {M15, M16}         sink                  XM15
