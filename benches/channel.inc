@@ -26,10 +26,13 @@
 .include $ROOT/benches/trim_sar.inc
 
 * SUPPLY AND REFERENCES
-vsupply vdd 0 {vdd}
+* The supply and the references ramp up in 1 us and reset is held through
+* the ramp, so the trim reference and the DAC bias start from zero as on
+* the chip.
+vsupply vdd 0 pwl(0 0 1u {vdd})
 vground vss 0 0
-vreference vcm 0 0.9
-ireference iref 0 10u
+vreference vcm 0 pwl(0 0 1u 0.9)
+ireference iref 0 pwl(0 0 1u 10u)
 
 * MIXER
 * The planted offset is split between the sides, and the tone starts after

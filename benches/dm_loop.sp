@@ -29,11 +29,11 @@ Cloadn xn vcm 1p
 Rloadp xp vcm 10k
 Rloadn xn vcm 10k
 * The DAC outputs and the preamp inputs are present in the channel only, so
-* their capacitance is placed here. The preamp's is 0.17 pF at 1 MHz.
+* their capacitance is placed here. The preamp's is 0.21 pF at 1 MHz.
 Cdacp sump 0 40f
 Cdacn sumn 0 40f
-Cprep xp 0 170f
-Cpren xn 0 170f
+Cprep xp 0 210f
+Cpren xn 0 210f
 
 .control
 set num_threads=1

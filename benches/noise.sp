@@ -23,11 +23,11 @@ Cloadn outn vcm 1p
 Rloadp outp vcm 10k
 Rloadn outn vcm 10k
 * The DAC outputs and the preamp inputs are present in the channel only, so
-* their capacitance is placed here. The preamp's is 0.17 pF at 1 MHz.
+* their capacitance is placed here. The preamp's is 0.21 pF at 1 MHz.
 Cdacp sump 0 40f
 Cdacn sumn 0 40f
-Cprep outp 0 170f
-Cpren outn 0 170f
+Cprep outp 0 210f
+Cpren outn 0 210f
 Vsd srcd 0 dc 0 ac 1
 
 .control

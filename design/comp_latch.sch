@@ -91,6 +91,19 @@ C {lab_pin.sym} 980 1200 0 0 {name=l50 lab=clkb}
 C {lab_pin.sym} 1020 1230 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1020 1200 0 0 {name=l52 lab=vss}
 T {clocked tail, strong for a short decision} 1060 1140 0 0 0.2 0.2 {}
+T {KICKBACK DUMMIES} -40 1460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MD1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 0 {name=l99 lab=clkb}
+C {lab_pin.sym} 780 1600 0 0 {name=l100 lab=inp}
+C {lab_pin.sym} 820 1630 0 0 {name=l101 lab=clkb}
+C {lab_pin.sym} 820 1600 0 0 {name=l102 lab=vss}
+T {copy of M1 with its drain and source on clkb. It turns off as the tail turns on and gives back the charge that M1 draws from the high-impedance inp.} 860 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MD2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l103 lab=clkb}
+C {lab_pin.sym} 1180 1600 0 0 {name=l104 lab=inn}
+C {lab_pin.sym} 1220 1630 0 0 {name=l105 lab=clkb}
+C {lab_pin.sym} 1220 1600 0 0 {name=l106 lab=vss}
+T {matches MD1, keeps the inputs alike} 1260 1540 0 0 0.2 0.2 {}
 T {SR LATCH} 2760 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MP1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l53 lab=vdd}

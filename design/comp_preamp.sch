@@ -14,45 +14,45 @@ C {iopin.sym} -600 500 0 0 {name=p6 lab=outm}
 C {iopin.sym} -600 600 0 0 {name=p7 lab=ib}
 C {iopin.sym} -600 700 0 0 {name=p8 lab=en}
 T {MIRROR LOAD} -40 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=8 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=outm}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=outm}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {80 um2 for mismatch, lvt keeps outm above 0.8 V at ss_cold} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {320 um2, because lvt PMOS matches about three times worse than the pair. W/L 5 as before keeps outm above 0.8 V at ss_cold.} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=8 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=outm}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=out}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
 T {matches M3} 460 -60 0 0 0.2 0.2 {}
 T {INPUT PAIR} -40 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M1 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l9 lab=outm}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 430 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vss}
-T {80 um2 for 3 mV offset at 3 sigma, lvt for VGS under 0.6 V} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=M2 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {80 um2, regular Vt because it matches 1.6 times better than lvt. VGS is 0.70 V at ss_cold, which leaves the tail 0.20 V.} 60 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M2 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 380 400 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 420 430 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 420 400 0 0 {name=l16 lab=vss}
 T {matches M1} 460 340 0 0 0.2 0.2 {}
 T {TAIL AND ENABLE} -40 660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M5 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 380 800 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} 420 830 0 0 {name=l19 lab=foot}
 C {lab_pin.sym} 420 800 0 0 {name=l20 lab=vss}
-T {1:1 copy of M7, 10 uA tail} 460 740 0 0 0.2 0.2 {}
+T {1:1 copy of M7, 10 uA tail, W 8 for a VDSAT of 0.11 V under the regular-Vt pair at ss_cold} 460 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M6 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l21 lab=foot}
 C {lab_pin.sym} 380 1200 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 420 1230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 1200 0 0 {name=l24 lab=vss}
 T {same as M8 so both mirror legs drop alike} 460 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M7 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M7 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l25 lab=ib}
 C {lab_pin.sym} 780 800 0 0 {name=l26 lab=ib}
 C {lab_pin.sym} 820 830 0 0 {name=l27 lab=dfoot}

@@ -14,3 +14,6 @@ We kept the area and changed the shape. All four devices are now W 20, L 4.
 The pair then runs at VGS 0.56 V and ``outm`` at 1.14 V at tt, with a
 differential gain of 154 from the inputs to ``out`` against ``outm`` (stand-alone
 operating-point deck at tt, schematic).
+
+The mirror was later made W 40, L 8 at the same W/L and the pair nfet_01v8, as
+the note on the comparator offset over its budget describes.

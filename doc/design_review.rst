@@ -44,18 +44,18 @@ the configuration unless the row says otherwise.
      - high
      - CMFB diodes and controlled loads, the preamp mirror and the DAC
        switches in pfet_01v8_lvt, diodes in weak inversion.
-     - ``cm_shift`` at every corner (5.1 mV at ss_cold). The operating-point
-       check at ss_cold with the outputs forced to 1.15 V and 0.65 V has not
-       been run as a bench yet.
+     - ``cm_shift`` at every corner, and ``headroom_op`` with the outputs
+       forced to 1.15 V and 0.65 V (row ``sense_headroom``, see case 13).
    * - 4
      - Iu mirrored from the fixed bench reference made the trim step follow
        the poly sheet resistance, leaving +/-13.7 mV of range at ff_cold.
      - high
      - ``dac_ref`` forces ``vcm`` across Rin units so that Iu Rin holds at
        every corner. The half unit centres the residual.
-     - ``trim_range`` and ``dac_ref`` at every corner (range at least
-       16.50 mV). The planted +/-15.5 mV runs at ff_cold and ss_hot are not
-       built yet.
+     - ``trim_range`` and ``dac_ref`` at every corner, and the rows
+       ``range_top`` and ``range_bottom`` (``channel_max`` and
+       ``channel_min`` with +15.5 mV and -15.5 mV planted at ff_cold and
+       ss_hot).
    * - 5
      - The ss_hot bandwidth budget left out extraction and the cap_high MIM
        corner, giving 2.7 to 3.1 MHz.
@@ -116,3 +116,85 @@ the configuration unless the row says otherwise.
      - ``channel``, ``channel_neg`` and row ``channel_gain``. The cases in
        ``tests/benches.test`` run the channel deck on an ideal channel with
        dead outputs, a gain 10% off and no clock, and each must fail.
+
+Review of the first channel
+---------------------------
+
+A reading of every netlist, bench and document of the first channel, with the
+benches rerun at tt and at the crossings, found the cases below. Each is
+repaired, and the last column names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The sense pairs ran at gm/ID 5.4, so 1.13/(gm/ID) gave 0.21 V of linear
+       range against the 0.25 V swing of each output, and the top sense device
+       had a VDS - VDSAT of -73 mV at the 1.15 V peak at ss_cold.
+     - medium
+     - Stacks of eleven 16.8/0.9 natives at 40 uA (gm/ID 4.0 at tt, 4.5 at
+       ss_cold), and CMFB diodes at W/L 1600 in weak inversion that hold
+       ``dcm`` near 1.0 V at ss_cold. The controlled loads are cascoded to keep
+       the stage-1 gain.
+     - Row ``sense_headroom`` (``headroom_op``, 50 mV at every corner), the
+       sense gm/ID table of ``make optable``, ``cm_shift`` and ``cm_loop`` at
+       every corner and ``cm_shift_mismatch`` over the seeds.
+   * - 14
+     - The comparator's offset held each of 12 seeds within +/-3 mV, but a
+       mean of +0.76 mV and a sigma of 0.95 mV give 3.6 mV as mean plus
+       3 sigma.
+     - medium
+     - Preamp pair in nfet_01v8, its mirror at W 40 L 8, and kickback dummies
+       in the latch. Over 12 seeds the mean is +0.20 mV and the sigma 0.70 mV,
+       and over 100 seeds mean -/+ 3 sigma spans -1.90 to +2.16 mV.
+     - Rows ``comparator_offset_3sigma`` (+/-2.5 mV) and
+       ``comparator_offset_mean`` (+/-0.5 mV) over 12 seeds, beside
+       ``comparator_offset``, and the 100-seed record of ``make mismatch``.
+   * - 15
+     - ``cmp_en`` was raised only in START, so a reset released near a clock
+       edge could move the state out of START while ``cmp_en`` stayed in
+       reset, and the search ran with the preamp off to a rail.
+     - medium
+     - A two-flop synchroniser releases the state register on one edge, and
+       ``cmp_en`` is its top bit. ``done`` rises on edge 15, and the channel
+       bench's timeline moved by 2 us.
+     - ``tests/logic`` releases the reset at twelve phases, within 1 ps to
+       1 ns of a rising edge on either side among them. ``channel`` and
+       ``channel_neg`` at tt end at codes 41 and 22. No gate-level simulation
+       with timing has been run.
+   * - 16
+     - ``channel`` started ``waiting`` and ``after`` at 0, so a failed meas
+       read as a trimmed channel.
+     - low
+     - Both start at a 1 kV sentinel that fails the deck, and every window is
+       checked against the end of the run, because ngspice returns 0 for an
+       ``avg`` window wholly outside it.
+     - Cases ``channel-window-outside``, ``channel-window-reversed`` and
+       ``channel-offset-unmeasured`` in ``tests/benches.test``.
+   * - 17
+     - The documents gave stage 2 as 800/1 (1000/1 in the netlist) and the
+       logic's input bridges a 0.8 V to 1.0 V band (one 0.9 V threshold in
+       the bench).
+     - low
+     - Both corrected. The operating-point table of the amplifier note is
+       written by ``scripts/op_table.tcl``, which reads every size from the
+       ``ota_core`` netlist.
+     - ``make optable`` regenerates ``doc/amplifier_op.rst``.
+   * - 18
+     - ``benches/measure.tcl`` computed the loop gain of the double injection
+       and the HD3 with its own complex arithmetic and DFT, which ngspice
+       does in the deck.
+     - low
+     - The loop decks compute the loop gain with complex ``let`` and find the
+       crossing and the phase with ``meas ac``, and ``hd3`` uses ``fourier``
+       over the last whole period. ``measure.tcl`` is gone.
+     - ``tests/benches.test`` runs the decks on stand-ins: a two-pole loop of
+       known margin, a cubic of known HD3, a swapped sign, a gain below 1, a
+       missing injection and a record shorter than a period, each against its
+       analytic answer or a failing exit.

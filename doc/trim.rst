@@ -68,15 +68,77 @@ step, which centres the residual within half a step.
 The cell script ``scripts/trim_dac.tcl`` writes ``design/trim_dac.sch`` and is
 run from the project root with ``tclsh scripts/trim_dac.tcl``.
 
+DNL bench
+~~~~~~~~~
+
+The ``dac_dnl`` bench joins ``bias``, ``dac_ref`` and ``trim_dac`` as the
+channel does, holds both summing nodes at 0.9 V and takes ``iop - ion`` from an
+operating point at every code, with ``half`` low and then high. Code 63 and
+code 0 are run first, and the LSB of each half state is their difference over
+63. The deck prints the worst step error (``dnl_lsb``) and the worst distance
+from the end-point line (``inl_lsb``) over both states, the LSB with ``half``
+low (``lsb_na``) and the mean half step (``half_lsb``). It stops with an error
+when an operating point leaves no result or when code 63 does not push more
+current into ``iop`` than code 0, so a swapped output pair fails.
+
+The limit of 0.3 LSB is the DNL share of the offset budget after trim, 0.15 mV
+of a 0.5 mV step (Tapvane architecture, Budgets). ``tests/dac_dnl.test`` runs the deck on the ideal stand-in
+DAC of ``tests/cases/dac_dnl_ideal.spice`` with planted errors of known size at
+one or two codes, in either half state, and with a missing, dead, swapped or
+unparsable DAC.
+
+==========================  =====================  ===========================
+Figure                      Value                  Run
+==========================  =====================  ===========================
+DNL, no mismatch            0.018 LSB at tt,       each of the five corners
+                            0.028 LSB at ss_cold
+INL, no mismatch            0.009 LSB at tt,       each of the five corners
+                            0.014 LSB at ss_cold
+DNL, 12 seeds at tt         0.072 to 0.212 LSB     worst at seed 5
+INL, 12 seeds at tt         0.067 to 0.151 LSB
+DNL, 100 seeds at tt        0.038 to 0.361 LSB     mean 0.127, sigma 0.060,
+                                                   2 seeds above 0.3
+LSB (``half`` low)          514.0 nA at tt         454.8 nA at ss_cold,
+                                                   588.5 nA at ff_hot
+Half step                   0.483 LSB at tt        0.480 to 0.486 LSB over
+                                                   the corners
+==========================  =====================  ===========================
+
+These figures are from the schematic, by ``signoff sim CONFIG dac_dnl --corner
+CORNER -j 2`` with ``--samples 0``, 12 or 100, where CONFIG is the project's
+configuration with the ``dac_dnl`` bench entry added. One corner takes 6 s,
+12 seeds 27 s and 100 seeds 3 min 26 s of wall time on two cores.
+
+The 12 seeds hold the limit, but 2 of the 100 do not. Units of twice the length bring the worst of 100
+seeds to 0.195 LSB but break the calibration after a supply ramp, as the note
+on the trim DAC's DNL and the start-up describes, so the units stay at W 1,
+L 10.
+
 Comparator (comp_preamp, comp_latch)
 ------------------------------------
 
-The preamplifier is a 5T OTA with an nfet_01v8_lvt pair and a pfet_01v8_lvt
-mirror, all four W 20, L 4 (80 um2 each for a 3 mV offset at 3 sigma). Its
-10 uA tail is a 1:1 copy of the ``ib`` diode. ``out`` rises when ``inp`` is
-above ``inn``, and ``outm`` is the mirror diode. With ``en`` low, M6 opens the
-tail and M8 opens the foot of the ``ib`` diode, so the cell draws no current
-and ``ib`` rises to vdd.
+The preamplifier is a 5T OTA. ``out`` rises when ``inp`` is above ``inn``, and
+``outm`` is the mirror diode. Its 10 uA tail is a 1:1 copy of the ``ib``
+diode. With ``en`` low, M6 opens the tail and M8 opens the foot of the ``ib``
+diode, so the cell draws no current and ``ib`` rises to vdd.
+
+==========  ==========================  ==================================================================
+Device      Size (um)                   Reason
+==========  ==========================  ==================================================================
+M1, M2      nfet_01v8 W 20 L 4          pair, regular Vt because it matches 1.6 times better than lvt
+M3, M4      pfet_01v8_lvt W 40 L 8      mirror, 320 um2 because lvt PMOS matching is 3.2 times worse
+                                        than the pair's, W/L 5 holds ``outm`` at 0.80 V at ss_cold
+M5, M7      nfet_01v8 W 8 L 2           tail and ``ib`` diode, 1:1
+M6, M8      nfet_01v8 W 4 L 0.15        enable switches
+==========  ==========================  ==================================================================
+
+The pair runs at VGS 0.70 V at ss_cold, which leaves the tail at 0.20 V
+against a VDSAT of 0.11 V for M5 (operating-point deck at ss_cold, schematic).
+The gain from the inputs to ``out`` against ``outm`` is 242 at tt and at
+least 225 at the other corners. From the kit's mismatch coefficients (3.36 mV um for nfet_01v8,
+10.9 mV um for pfet_01v8_lvt) and a mirror gm of 0.49 of the pair's, the
+pair gives 0.53 mV and the mirror 0.42 mV of offset sigma at the inputs,
+0.68 mV together.
 
 The latch is a StrongARM stage clocked by the inverse of ``clk``, so it resets
 while ``clk`` is high and decides on the falling edge. A NAND set-reset latch
@@ -84,12 +146,35 @@ holds ``q`` at full logic levels through the following reset phase, which lets
 the logic read it on the rising edge. It compares ``out`` with ``outm``, so the
 systematic offset of the 5T stage does not reach the decision. The input pair
 is at minimum size (W 1, L 0.15) because its charge kicks the high-impedance
-``out`` node. A first cut with W 4, L 0.5 gave a systematic offset of 1.3 mV.
+``out`` node, while ``outm`` carries the mirror gates and barely moves. MD1 and
+MD2 are copies of the input pair with drain and source on ``clkb``. They turn
+off as the tail turns on and give back the charge that the input pair draws
+from its gates. A narrower input pair (W 0.42) also cuts the kick, but its own
+mismatch raised the offset sigma of the 12 seeds from 0.58 to 0.86 mV in a
+trial on an earlier sizing, so it was not kept.
 
-Each preamplifier input loads an amplifier output with about 0.17 pF at 1 MHz
-(0.12 pF with ``en`` low), from a stand-alone ac deck at tt. The amplifier
-benches, which have no comparator attached, place 170 fF on each output for
-it.
+Each preamplifier input loads an amplifier output. A stand-alone ac deck at tt
+(``ngspice -b`` on the schematic netlists, not kept in the project) with the
+bias cell and the latch attached and ``clk`` high gives:
+
+===============================  ============  ============
+Drive                            1 MHz         100 MHz
+===============================  ============  ============
+``inp`` alone, ``inn`` at ac 0   0.21 pF       0.27 pF
+``inp`` alone, ``en`` low        0.13 pF
+``inn`` alone, ``inp`` at ac 0   1.02 pF       0.27 pF
+Both in antiphase, ``inp``       0.29 pF       0.41 pF
+Both in antiphase, ``inn``       1.91 pF       0.39 pF
+===============================  ============  ============
+
+The first row is the figure that the amplifier benches place on each output
+(Cprep, Cpren). Note that ``inn`` carries the Miller capacitance of M2 at
+1 MHz, where the preamplifier still has most of its gain. The same deck gave
+0.17 pF for the first row and 1.99 pF for the last with the earlier lvt pair
+of the same size. The closed-loop bandwidth and both loop margins move by at
+most 0.15 MHz and 0.5 deg between 170 fF and 410 fF on each output (``signoff
+sim`` of ``closed_loop``, ``dm_loop`` and ``cm_loop`` at the five corners, on
+copies of those benches with the capacitance changed, schematic).
 
 Note that ``ib`` has no path to ground while ``en`` is low. A bench that
 feeds ``ib`` from an ideal current source and drops ``en`` will drive ``ib`` to
@@ -101,23 +186,35 @@ Results
 The reference figures come from the sign-off run of the whole configuration
 on the schematic, made after the resistor unit was widened, which moved the
 reference's margin at tt from 77.1 to 75.2 deg. The comparator figures come
-from ``signoff sim signoff/tapvane.toml comparator --corner tt -j 1 --out
-build/run-h2`` on the schematic, with 12 mismatch samples at tt, and the
-sign-off run gave the same range of offsets.
+from ``signoff sim CONFIG comparator --corner tt --samples 12 -j 2`` on the
+schematic, with CONFIG the project's configuration with the comparator's
+mean and 3 sigma rows added, from the same command with ``--samples 100``
+(15 min 38 s of wall time on two cores), and from it with ``--samples 0`` at
+each corner.
 
-=========================  ==================  ================================
-Figure                     Value               Bench
-=========================  ==================  ================================
-Reference phase margin     75.2 deg at tt,     ``dac_ref`` (row at least 45)
+=========================  ====================  ================================
+Figure                     Value                 Bench
+=========================  ====================  ================================
+Reference phase margin     75.2 deg at tt,       ``dac_ref`` (row at least 45)
                            73.3 deg at ss_cold
-Reference crossover        6.07 MHz            ``dac_ref`` at tt
-Iu                         257.0 nA            ``dac_ref``, mean over 63.5 units
-Step 2 Iu (Rin + 50 Ohm)   0.540 mV            ``dac_ref``, Rin taken as 1 kOhm
-Comparator offset          -0.22 to +2.38 mV   ``comparator``, sigma 0.95 mV,
-                                               mean +0.76 mV
-Decision delay, 5 mV       0.356 to 0.397 ns   ``comparator``, falling ``clk``
-                                               to ``q`` at mid-supply
-=========================  ==================  ================================
+Reference crossover        6.07 MHz              ``dac_ref`` at tt
+Iu                         257.0 nA              ``dac_ref``, mean over 63.5 units
+Step 2 Iu (Rin + 50 Ohm)   0.540 mV              ``dac_ref``, Rin taken as 1 kOhm
+Comparator offset          -1.12 to +1.58 mV     ``comparator``, 12 seeds
+Offset mean, sigma         +0.20 mV, 0.70 mV     ``comparator``, 12 seeds
+Mean -/+ 3 sigma           -1.91 to +2.31 mV     ``comparator``, 12 seeds
+Comparator offset          -1.42 to +1.68 mV     ``comparator``, 100 seeds
+Offset mean, sigma         +0.13 mV, 0.68 mV     ``comparator``, 100 seeds
+Mean -/+ 3 sigma           -1.90 to +2.16 mV     ``comparator``, 100 seeds
+Offset, no mismatch        -0.02 to +0.08 mV     ``comparator``, five corners
+Decision delay, 5 mV       0.36 to 0.42 ns       ``comparator``, 12 seeds, falling
+                                                 ``clk`` to ``q`` at mid-supply
+Decision delay, corners    0.23 to 4.3 ns        ``comparator``, worst at ss_cold
+=========================  ====================  ================================
+
+The comparator bench reads the offset on a 0.1 mV grid. A copy of it with a
+ramp ten times slower gave +0.24 mV at tt without mismatch for the earlier
+comparator, and 0.00 mV for this one.
 
 The trim DAC was also checked on its own in a stand-alone deck, with ``dac_ref``
 attached and both outputs held at 0.9 V. The unit is 257.1 nA and the half unit
