@@ -6,7 +6,7 @@ LOGIC   := build/logic
 
 .PHONY: all netlists logic test channel mismatch crossings optable clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(CELLS:%=$(NETLIST)/%.spice)
 
@@ -36,7 +36,7 @@ channel: all
 # RECORDS OUTSIDE CI
 # Both write their table even when rows miss, because the misses are part
 # of the record. The table script fails when the run left no values.
-MISMATCH := signoff sim signoff/tapvane.toml channel cm_shift comparator startup --corner tt --samples 100 -j 6 --out build/mismatch
+MISMATCH := signoff sim signoff/tapvane.toml channel cm_shift comparator startup --corner tt --samples 100 -j 5 --out build/mismatch
 CROSSING_CORNERS := slow_cold,fast_hot_low,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 CROSSINGS := signoff sim benches/crossings.toml closed_loop dm_loop cm_loop cm_shift hd3 noise supply startup headroom_op dac_ref trim_range dac_dnl comparator channel --corner $(CROSSING_CORNERS) --samples 0 -j 6 --out build/crossings
 
@@ -55,3 +55,13 @@ optable: netlists
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# Magic reads the script from its command line and stops at the end of stdin.
+.PHONY: layout
+layout: build/layout/ota_core.gds
+
+build/layout/ota_core.gds: layout/ota_core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota_core.tcl </dev/null
+	test -s $@

@@ -3,6 +3,8 @@
 # RUN is the output folder of a signoff sim or run, which holds spec/values.csv
 # and spec/table.md.
 
+package require csv
+
 namespace eval report {}
 
 proc report::read_lines {path} {
@@ -27,7 +29,9 @@ proc report::values {path} {
     }
     set entries {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        if {[catch {csv::split $line} fields]} {
+            error "$path: cannot read line: $line"
+        }
         if {[llength $fields] != 5} {
             error "$path: cannot read line: $line"
         }
@@ -94,6 +98,11 @@ proc report::outside {value limit} {
     expr {($low ne "" && $value < $low) || ($high ne "" && $value > $high)}
 }
 
+# A sample ("tt sample 3") or a statistic of samples ("tt, sigma of 12 samples")
+proc report::sampled {where} {
+    expr {[string match "* sample *" $where] || [string match "* samples" $where]}
+}
+
 proc report::number {value} {
     format %.4g $value
 }
@@ -120,7 +129,7 @@ proc report::table {mode run} {
         set corners {}
         foreach entry $entries {
             set where [lindex $entry 1]
-            if {![string match "* sample *" $where] && $where ni $corners} {
+            if {![sampled $where] && $where ni $corners} {
                 lappend corners $where
             }
         }
@@ -134,7 +143,7 @@ proc report::table {mode run} {
             set value_at {}
             foreach entry [dict get $found $row] {
                 lassign $entry - where value unit
-                if {![string match "* sample *" $where]} {
+                if {![sampled $where]} {
                     dict set value_at $where [number $value]
                 }
             }
@@ -175,6 +184,29 @@ proc report::table {mode run} {
         }
         if {!$any} {
             error "no row of the run has samples"
+        }
+
+        # Rows judged on a statistic of the samples (sigma, mean, 3sigma)
+        set statistic_lines {}
+        foreach row $order description $words {
+            lassign $description about limit status
+            set figures {}
+            set label ""
+            foreach entry [dict get $found $row] {
+                lassign $entry - where value unit
+                if {[regexp {^(\S+), (\S+) of (\d+) samples$} $where -> corner statistic count]} {
+                    lappend figures [number $value]
+                    set label "$statistic of $count at $corner"
+                }
+            }
+            if {[llength $figures] > 0} {
+                lappend statistic_lines "   * - $row" "     - $limit $unit" "     - $label" \
+                    "     - [join $figures { to }]" "     - $status"
+            }
+        }
+        if {[llength $statistic_lines] > 0} {
+            lappend lines "" ".. list-table::" "   :header-rows: 1" "" "   * - Row" "     - Limit" \
+                "     - Statistic" "     - Value" "     - Status" {*}$statistic_lines
         }
     } else {
         error "unknown table $mode"

@@ -62,6 +62,11 @@ test table-samples {the sample table lists each sample outside its limit} -body 
         [regexp {margin\n.*\n     - 3\n.*     - 1 \(-1\), 2 \(5\)} $table]
 } -result {1 1}
 
+test table-statistic {a row judged on a statistic is listed with its value} -body {
+    set table [report::table samples $cases]
+    regexp {spread\n     - at most 2 mV\n     - sigma of 3 at tt\n     - 2.5\n     - missed} $table
+} -result 1
+
 test table-corners {the corner table has one column a corner} -body {
     set table [report::table corners $cases]
     list [regexp {     - tt\n     - ss_hot\n     - Status} $table] \
@@ -78,7 +83,7 @@ test table-garbled-value {a value that is not a number fails} -body {
 
 test table-rows-differ {files from different runs fail} -body {
     report::table corners [garbled rows {table.md "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n| Closed-loop bandwidth | at least 10 | 9.5 | MHz | ss_hot | 9.5 | 12.5 | missed |"}]
-} -returnCodes error -match glob -result {*names 3 rows*}
+} -returnCodes error -match glob -result {*names 4 rows*}
 
 file delete -force $scratch
 cleanupTests

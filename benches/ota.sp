@@ -1,0 +1,80 @@
+* Tapvane OTA core open-loop unity-gain frequency with its loads
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vcm vcm 0 0.9
+* The bias bank's PMOS mirror feeds ib_ota with 10 uA from vdd.
+Iib vdd ib 10u
+
+* AMPLIFIER
+Xota vdd 0 inp inn outp outn outp outn vcm ib ota_core
+
+* DC LOOP
+* The inductors close the feedback at DC only, so the operating point is the
+* closed loop's, and the capacitors apply the test signal above a few Hz.
+Lp sumn inp 1e6
+Ln sump inn 1e6
+Cp srcp inp 1
+Cn srcn inn 1
+Vsp srcp vcm dc 0 ac 0.5
+Vsn srcn vcm dc 0 ac -0.5
+
+* FEEDBACK NETWORK
+* Rin is one res_high_po_2p85 unit and Rf ten in series, as in the feedback cell.
+Xrinp sumn vcm 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrinn sump vcm 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfp1 outp fp1 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfp2 fp1 fp2 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfp3 fp2 fp3 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfp4 fp3 fp4 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfp5 fp4 fp5 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfp6 fp5 fp6 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfp7 fp6 fp7 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfp8 fp7 fp8 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfp9 fp8 fp9 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfp10 fp9 sump 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfn1 outn fn1 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfn2 fn1 fn2 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfn3 fn2 fn3 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfn4 fn3 fn4 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfn5 fn4 fn5 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfn6 fn5 fn6 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfn7 fn6 fn7 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfn8 fn7 fn8 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfn9 fn8 fn9 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+Xrfn10 fn9 sumn 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+
+* LOADS
+Cloadp outp vcm 1p
+Cloadn outn vcm 1p
+Rloadp outp vcm 10k
+Rloadn outn vcm 10k
+
+.control
+set num_threads=1
+ac dec 40 10k 10g
+let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
+let magnitude = mag(gain)
+
+* ngspice keeps the old value of a failed meas, so each result starts as a sentinel
+let low = -1
+let low_real = 0
+let ugf_hz = -1
+meas ac low find magnitude at=10k
+let low_real = real(gain[0])
+if low > 1
+  meas ac ugf_hz when magnitude=1 fall=1
+end
+if (low < 10) | (low_real <= 0)
+  echo "ota: open-loop gain at 10 kHz is $&low with real part $&low_real, not a positive gain above 10"
+  quit 1
+end
+if ugf_hz < 0
+  echo "ota: the gain never falls through 1"
+  quit 1
+end
+let gbw = ugf_hz/1e6
+echo "gbw_mhz = $&gbw"
+echo "gain_10k = $&low"
+.endc
+.end
