@@ -122,140 +122,53 @@ shows the current of all its parts.
 Results
 -------
 
-All figures come from the schematic simulation of each testbench, run with
-``signoff sim signoff/tapvane.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
--j 1 --samples 0 --out build/run-h1``. The mismatch figures come from the run
-``signoff sim signoff/tapvane.toml cm_shift channel startup --corner tt -j 1
---samples 12 --out build/run-h1/mismatch``. The open-loop gain A0 is computed
-from the gain at the pins with a feedback factor of 1.05/11.05.
+The figures of every row at the five corners are in ``doc/corners.rst``,
+written from the sign-off run with ``ota_core`` simulated from its
+extraction and the other leaves on their schematics. The 100-seed record is
+``doc/mismatch.rst`` and the crossings are in ``doc/crossings.rst``. The
+extraction lowers the closed-loop bandwidth by about 10 % against the
+schematic (11.46 against 12.73 MHz at tt, 8.80 against 9.67 MHz at ss_hot),
+and the wiring capacitance of the main nets is given in ``doc/layout.rst``.
 
-.. list-table::
-   :header-rows: 1
+Crossings
+---------
 
-   * - Testbench, figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-     - Budget
-   * - closed_loop bw_mhz
-     - 12.68
-     - 12.50
-     - 9.64
-     - 16.71
-     - 12.77
-     - 5.5 at tt, 3.3 at ss_hot
-   * - closed_loop gain_pins
-     - 9.953
-     - 9.957
-     - 9.953
-     - 9.953
-     - 9.925
-     -
-   * - A0 (dB)
-     - 67.0
-     - 67.7
-     - 67.0
-     - 66.9
-     - 62.9
-     - 67
-   * - dm_loop pm_deg
-     - 68.1
-     - 68.0
-     - 70.7
-     - 65.1
-     - 68.4
-     - 65
-   * - cm_loop pm_deg
-     - 62.5
-     - 67.3
-     - 66.4
-     - 57.9
-     - 58.7
-     - 60
-   * - cm_loop ugf_mhz
-     - 4.44
-     - 4.61
-     - 3.47
-     - 5.64
-     - 4.19
-     -
-   * - cm_shift setpoint_mv
-     - -0.92
-     - -0.01
-     - 1.12
-     - -2.56
-     - 0.76
-     -
-   * - cm_shift shift_mv
-     - 0.92
-     - 5.13
-     - 3.32
-     - 3.73
-     - 1.64
-     - 8
-   * - hd3 hd3_dbc
-     - -80.4
-     - -83.1
-     - -74.7
-     - -80.4
-     - -79.1
-     - -56
-   * - noise vn_nv
-     - 11.3
-     - 10.1
-     - 13.3
-     - 9.5
-     - 12.7
-     - 12
-   * - supply idd_ma (whole channel)
-     - 0.976
-     - 0.934
-     - 0.990
-     - 0.963
-     - 1.138
-     - 0.84 at tt
+``make crossings`` runs the block benches once at six crossings that
+``benches/crossings.toml`` adds to the corners of sign-off:
 
-Over the 12 mismatch samples at tt:
+==================  =======  ========  =======  ==========
+Crossing            Process  Supply    Temp     Passives
+==================  =======  ========  =======  ==========
+``slow_cold``       ss       1.62 V    -20 C    typical
+``fast_hot_low``    ff       1.62 V    85 C     low
+``ss_rclow_cold``   ss       1.62 V    -20 C    low
+``ss_rclow_hot``    ss       1.62 V    85 C     low
+``ff_rchigh_cold``  ff       1.98 V    -20 C    high
+``ff_rchigh_hot``   ff       1.98 V    85 C     high
+==================  =======  ========  =======  ==========
 
-.. list-table::
-   :header-rows: 1
-
-   * - Testbench, figure
-     - Result over 12 samples
-     - Limit or budget
-   * - cm_shift shift_mv
-     - 11.92 largest
-     - 15
-   * - cm_shift setpoint_mv
-     - -5.32 to 9.01, 3.58 (1 sigma)
-     - 2 (1 sigma)
-   * - channel gain_ratio
-     - 0.983 to 1.003
-     - 0.97 to 1.03
-   * - channel vos_after_mv
-     - 0.354 largest
-     - 1
-   * - startup settle_us
-     - 2.12 largest
-     - 5
-
-The gain error at the pins is 0.47 % at tt, inside the 0.5 % stretch row of
-the specification.
+Every block worked at every crossing, and the channel ended at code 41 with
+at most 0.21 mV left. Two rows that the specification holds at typical only
+were missed there: the supply current reached 1.216 mA at ``ff_rchigh_hot``
+against 1.2 mA, and the gain error (a stretch row) reached 0.594 % at
+``fast_hot_low``. Both are listed in ``signoff/pending``. The comparator's
+rows are over mismatch only, so its crossings are covered by the channel
+runs. The table is ``doc/crossings.rst``.
 
 Open items
 ----------
 
-- The whole-channel supply at tt is 0.976 mA, inside the 1.2 mA limit of the
-  specification but above the 0.84 mA budget. Stage 2 was raised from 280 uA
-  to 350 uA a side to reach 67 dB of open-loop gain, because its gain is set
-  mostly by the 5 kOhm load of each output.
-- The CM margin is 57.9 deg at ff_cold and 58.7 deg at ff_hot, below the
-  60 deg budget. The longer controlled loads and the wider CMFB diodes moved
-  the diode pole down to about four times the CM crossover.
-- The top device of each sense stack is in triode at ss_cold at the 1 Vpp
-  peak, as noted above. The resulting shift is 5.1 mV.
-- The set-point spread over mismatch is above the 2 mV (1 sigma) budget.
-- The crossings outside the corner table (fast and hot at low supply,
-  passives against transistors) were not run for this cell.
+- The whole-channel supply at tt is 1.068 mA, inside the 1.2 mA limit of the
+  specification but above the 0.84 mA budget. Stage 2 runs at 350 uA a side
+  for the open-loop gain, and the CMFB tails at 80 uA each for the set-point
+  spread.
+- The CM margin is 53.0 deg at ff_cold on the extracted core, below the
+  60 deg budget (the 45 deg row is met). A larger CMFB mirror would lower it
+  further (see the note on the CMFB mirror length).
+- The set point spreads by 2.7 mV (1 sigma) over the 12 seeds on the
+  schematic, above the 2 mV budget. The largest shift over 100 seeds is
+  8.85 mV against the 15 mV limit.
+- At the negative output peak the CMFB tail node falls to 0.24 V at ss_cold
+  and 0.22 V at ss_hot, below the 0.25 V budget, because the stack's
+  overdrive for the linear range comes out of it. M18 keeps 0.13 V of
+  VDS - VDSAT at ss_cold.

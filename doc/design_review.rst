@@ -6,8 +6,9 @@ part in it and worked from the requirements and the plan only. A second
 reading of the plan added cases 11 and 12. Every case below was fixed in the
 plan before the circuits were drawn. The last column names the run or test
 that covers it and says plainly what has not been run yet. All runs named
-here are schematic simulations in the sign-off run, at the five corners of
-the configuration unless the row says otherwise.
+here are in the sign-off run, with ``ota_core`` simulated from its extraction
+and the other leaves on their schematics, at the five corners of the
+configuration unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -61,8 +62,8 @@ the configuration unless the row says otherwise.
        corner, giving 2.7 to 3.1 MHz.
      - high
      - GBW budget of 65 MHz at tt on the schematic.
-     - ``closed_loop`` at every corner on the schematic (9.64 MHz at
-       ss_hot). The extracted core is not drawn yet.
+     - ``closed_loop`` at every corner on the extracted core (8.80 MHz at
+       ss_hot).
    * - 6
      - A single native sense device is about 0.8 um2, so the CM set point
        would wander by 12 mV (1 sigma).

@@ -154,13 +154,12 @@ units of M11 across the whole middle band.
 In the channel
 --------------
 
-The extracted core was also simulated inside the channel with a copy of
-``signoff/tapvane.toml`` in which ``ota_core`` has its layout key:
-``signoff sim build/run-layout/tapvane_layout.toml closed_loop dm_loop
-cm_loop --corner tt -j 2 --out build/run-layout/channel``. The schematic
-column is the same command with ``--schematic`` and ``--out
-build/run-layout/schematic``. Both use the schematic netlists of
-``bias`` and ``feedback``.
+``signoff/tapvane.toml`` gives ``ota_core`` its layout key, so every row of
+the channel is simulated on the extracted core (``doc/corners.rst``). The
+extracted column below is from that sign-off run. The schematic column is
+``signoff sim signoff/tapvane.toml closed_loop dm_loop cm_loop --corner tt
+--schematic``, run from a copy of the configuration before the key was added.
+Both use the schematic netlists of ``bias`` and ``feedback``.
 
 .. list-table:: tt
    :header-rows: 1
@@ -188,5 +187,5 @@ build/run-layout/schematic``. Both use the schematic netlists of
      - 6.03
 
 The wiring on ``s1p``, ``s1n`` and the outputs lowers the closed-loop
-bandwidth by 10% and the loop crossings by 7 to 8%. Only tt was run in the
-channel.
+bandwidth by 10% and the loop crossings by 7 to 8%. The schematic core was
+run at tt only.

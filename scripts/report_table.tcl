@@ -50,7 +50,8 @@ proc report::values {path} {
 # ROW DESCRIPTIONS
 # table.md gives each row's words, limit and status, in the order of the
 # configuration. A row is matched to its words by position among the rows
-# that values.csv names, so both files must come from the same run.
+# that values.csv names, so both files must come from the same run. Rows that
+# were not measured are left out, since values.csv has nothing for them.
 proc report::descriptions {path} {
     set rows {}
     foreach line [read_lines $path] {
@@ -62,7 +63,11 @@ proc report::descriptions {path} {
         if {[lindex $cells 0] in {Row ---} || [string match -* [lindex $cells 0]]} {
             continue
         }
-        lappend rows [list [lindex $cells 0] [lindex $cells 1] [lindex $cells 7]]
+        # a row that no bench measured has no values to match
+        if {[lindex $cells 2] eq "" && [lindex $cells 7] eq "not measured"} {
+            continue
+        }
+        lappend rows [list [lindex $cells 0] [lindex $cells 1] [lindex $cells 7] [lindex $cells 2]]
     }
     return $rows
 }
@@ -122,6 +127,19 @@ proc report::table {mode run} {
     }
     if {[llength $order] != [llength $words]} {
         error "values.csv names [llength $order] rows and table.md [llength $words]"
+    }
+    foreach row $order description $words {
+        set worst [lindex $description 3]
+        set matched 0
+        foreach entry [dict get $found $row] {
+            set value [lindex $entry 2]
+            if {[string is double -strict $worst] && abs($value - $worst) <= 1e-3*max(abs($worst), 1e-9)} {
+                set matched 1
+            }
+        }
+        if {!$matched} {
+            error "row $row has no value equal to the worst of '[lindex $description 0]' ($worst)"
+        }
     }
 
     set lines {}

@@ -10,6 +10,13 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
+proc read_case {name} {
+    set handle [open [file join $::cases spec $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Copy of the case run with one file replaced, for the garbled inputs.
 proc garbled {name text} {
     set run [file join $::scratch $name]
@@ -84,6 +91,12 @@ test table-garbled-value {a value that is not a number fails} -body {
 test table-rows-differ {files from different runs fail} -body {
     report::table corners [garbled rows {table.md "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n| Closed-loop bandwidth | at least 10 | 9.5 | MHz | ss_hot | 9.5 | 12.5 | missed |"}]
 } -returnCodes error -match glob -result {*names 4 rows*}
+
+test table-rows-swapped {rows matched to the wrong words fail} -body {
+    set lines [split [string trim [read_case table.md]] \n]
+    set swapped [join [list {*}[lrange $lines 0 1] [lindex $lines 4] [lindex $lines 3] [lindex $lines 2] {*}[lrange $lines 5 end]] \n]
+    report::table corners [garbled swapped [list table.md $swapped]]
+} -returnCodes error -match glob -result {*has no value equal to the worst*}
 
 file delete -force $scratch
 cleanupTests

@@ -9,7 +9,11 @@ sets its code at start-up from the sign of the output, so the mixer's DC
 offset never saturates the channel filter that follows.
 
 The whole channel is built as transistors from xschem leaf cells, with the
-trim search in SystemVerilog running inside ngspice through d_cosim.
+trim search in SystemVerilog running inside ngspice through d_cosim. The OTA
+core with its CMFB pairs is drawn in Magic by one Tcl script, and every row
+of the channel is simulated on its extraction.
+
+![ota_core layout](doc/ota_core_layout.png)
 
 ```
  inp -Rs-[Rin]-+ sumn -> ota inp     ota outp -+- sensep, Rf to sump, load, preamp inp
@@ -23,7 +27,7 @@ trim search in SystemVerilog running inside ngspice through d_cosim.
 
 | Cell | File | Contents |
 |---|---|---|
-| `ota_core` | `design/ota_core.sch` | Two-stage Miller OTA with its two-pair CMFB, sense gates on their own ports |
+| `ota_core` | `design/ota_core.sch` | Two-stage Miller OTA with its two-pair CMFB, sense gates on their own ports, drawn by `layout/ota_core.tcl` |
 | `feedback` | `design/feedback.sch` | Rin one res_high_po unit, Rf ten in series |
 | `bias` | `design/bias.sch` | Mirror bank fed by the 10 uA reference |
 | `dac_ref` | `design/dac_ref.sch` | Forces `vcm` across 36 Rin units, mirrors the current down to Iu |
@@ -34,50 +38,74 @@ trim search in SystemVerilog running inside ngspice through d_cosim.
 | `trim_sar` | `design/trim_sar.sv` | Trim search, with `design/trim_sar_cosim.sv` as its d_cosim wrapper |
 
 The design notes are in `doc/`: `amplifier.rst`, `trim.rst`, `trim_logic.rst`,
-`design_review.rst`, and one `NOTE-*.rst` for each design failure met so far.
+`layout.rst`, `design_review.rst`, and one `NOTE-*.rst` for each design
+failure met so far. `corners.rst`, `mismatch.rst`, `crossings.rst` and
+`amplifier_op.rst` are tables written by scripts from the runs they name.
 
 ## Results
 
 Every figure below comes from one `signoff run signoff/tapvane.toml` on this
-machine (2026-12-25), simulated on the schematic netlists of the leaf cells
-with their estimated wire loads. No block is drawn yet, so nothing here comes
-from an extracted layout, and the real-number model is not built yet. The
+machine (2026-12-25), with `ota_core` simulated from its extraction
+(capacitance only) and the other leaves on their schematic netlists with
+their estimated wire loads. The real-number model is not built yet. The
 worst case is taken over the five corners of the configuration (tt, ss_cold,
 ss_hot, ff_cold, ff_hot), or over 12 fixed mismatch seeds at tt where the row
-says so.
+says so. `doc/corners.rst` has every row at every corner.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Closed-loop bandwidth, gain of 10 | >= 3 MHz | 12.7 MHz | 9.64 MHz | ss_hot |
-| Differential-loop phase margin | >= 55 deg | 68.1 deg | 65.1 deg | ff_cold |
-| Common-mode-loop phase margin | >= 45 deg | 62.5 deg | 57.9 deg | ff_cold |
+| Closed-loop bandwidth, gain of 10 | >= 3 MHz | 11.46 MHz | 8.80 MHz | ss_hot |
+| Differential-loop phase margin | >= 55 deg | 69.2 deg | 66.6 deg | ff_cold |
+| Common-mode-loop phase margin | >= 45 deg | 57.3 deg | 53.0 deg | ff_cold |
 | Trim reference phase margin | >= 45 deg | 75.2 deg | 73.3 deg | ss_cold |
 | Trim range at the input, shorter end | >= 15.75 mV | 16.87 mV | 16.50 mV | ss_cold |
-| Offset after trim, 12 seeds | <= 1 mV | | 0.354 mV | tt seed 5 |
-| Offset before trim, sigma of 12 seeds | reported | 0.300 mV | | |
-| Whole channel, offset after start-up and trim | <= 1 mV | 0.154 mV | 0.302 mV | ff_hot |
-| Output CM shift at 1 Vpp | <= 15 mV | 0.92 mV | 5.13 mV | ss_cold |
-| Output CM shift at 1 Vpp, 12 seeds | <= 15 mV | | 11.9 mV | tt seed 10 |
-| HD3 at 1 Vpp and 1 MHz | <= -50 dBc | -80.4 dBc | -74.7 dBc | ss_hot |
-| Supply current, trim idle | <= 1.2 mA | 0.976 mA | | tt only |
-| Start-up from the supply ramp | <= 5 us | 2.00 us | 2.21 us | ss_hot |
-| Start-up, 12 seeds | <= 5 us | | 2.12 us | tt seed 11 |
-| Input noise at 1 MHz (stretch) | <= 15 nV/rtHz | 11.3 | 13.3 | ss_hot |
-| Gain error from the pins (stretch) | <= 0.5 % | 0.47 % | | tt only |
-| Tone gain over 10 Rin/(Rin + Rs) | 0.97 to 1.03 | 0.995 | 0.992 | ff_hot |
+| Offset after trim, 12 seeds | <= 1 mV | | 0.287 mV | tt seed 6 |
+| Offset before trim, sigma of 12 seeds | reported | 0.507 mV | | |
+| Whole channel, offset after start-up and trim | <= 1 mV | 0.150 mV | 0.254 mV | ff_cold |
+| Output CM shift at 1 Vpp | <= 15 mV | 1.12 mV | 3.05 mV | ss_hot |
+| Output CM shift at 1 Vpp, 12 seeds | <= 15 mV | | 4.20 mV | tt seed 8 |
+| HD3 at 1 Vpp and 1 MHz | <= -50 dBc | -74.1 dBc | -65.8 dBc | ss_hot |
+| Supply current, trim idle | <= 1.2 mA | 1.068 mA | | tt only |
+| Start-up from the supply ramp | <= 5 us | 0.96 us | 1.05 us | ss_hot |
+| Start-up, 12 seeds | <= 5 us | | 1.01 us | tt seed 5 |
+| Input noise at 1 MHz (stretch) | <= 15 nV/rtHz | 11.5 | 13.6 | ss_hot |
+| Gain error from the pins (stretch) | <= 0.5 % | 0.43 % | | tt only |
+| Tone gain over 10 Rin/(Rin + Rs) | 0.97 to 1.03 | 0.995 | 0.993 | ff_hot |
 | Search end against the nearest code, +5.1 mV and -5.1 mV | 0 codes | 0 and 0 | | tt only |
-| Residual after trim, +5.1 mV and -5.1 mV | <= 0.57 mV | 0.154 and 0.107 mV | | tt only |
-| Comparator offset, 12 seeds | within +/-3 mV | | +2.38 mV | tt seed 5 |
+| Residual after trim, +5.1 mV and -5.1 mV | <= 0.57 mV | 0.150 and 0.111 mV | | tt only |
+| Residual after trim, +15.5 mV and -15.5 mV | <= 1 mV | | 0.247 and 0.037 mV | ff_cold |
+| Top sense device VDS - VDSAT at the 1.15 V peak | >= 50 mV | 345 mV | 64.2 mV | ss_cold |
+| Comparator offset, 12 seeds | within +/-3 mV | | +1.58 mV | tt seed 9 |
+| Comparator offset, mean -/+ 3 sigma of 12 seeds | within +/-2.5 mV | | -1.91 to +2.31 mV | tt |
+| Comparator offset, mean of 12 seeds | within +/-0.5 mV | | +0.20 mV | tt |
+| Trim DAC DNL | <= 0.3 LSB | 0.018 LSB | 0.028 LSB | ss_cold |
+| Trim DAC DNL, 12 seeds | <= 0.3 LSB | | 0.212 LSB | tt seed 5 |
 | Trim logic outputs unknown after reset (Icarus) | 0 | 0 | | |
 
-At tt with +5.1 mV planted the search ends at code 41 and with -5.1 mV at
-code 22, the codes nearest to the untrimmed offset. The gain is 9.953 from
-the pins and 9.481 from the mixer's 50 Ohm (`closed_loop` at tt).
+The loop margins are measured in their decks from the two injections with
+complex `let` and `meas ac`, and HD3 with `fourier` over the last whole
+period. The channel benches start from a 1 us supply ramp. At tt with
++5.1 mV planted the search ends at code 41 and with -5.1 mV at code 22, the
+codes nearest to the untrimmed offset. The gain is 9.96 from the pins and
+9.48 from the mixer's 50 Ohm (`closed_loop` at tt, extracted core).
 
-The rows that are not met, because their part is not built yet (the
-real-number model, the logic's bench around it and the OpenROAD flow), are
+The drawn core has its own configuration, `signoff/ota_core.toml`, whose run
+ends SIGNOFF PASS: zero DRC errors in the KLayout deck and Magic's full
+rules, an LVS match, 49,494 um2, and an open-loop unity-gain frequency of
+98.5 MHz at worst (ff_hot) against the 45 MHz row, on the extraction. Its
+planted layout fault (a drain strap of the input quad on the other side) is
+caught by LVS.
+
+`make mismatch` ran `channel`, `cm_shift`, `comparator` and `startup` at tt
+over 100 fixed seeds, and `make crossings` ran the block benches at six
+crossings of the corner ranges; their tables are `doc/mismatch.rst` and
+`doc/crossings.rst`, misses included.
+
+The rows that are not met because their part is not built yet (the
+real-number model, the logic's bench around it and the OpenROAD flow) are
 listed with their reasons in `signoff/pending`, with the parts of the
-specification that are still to come. The run therefore ends SIGNOFF OPEN.
+specification that are still to come and the budgets of the architecture
+that are missed. The run therefore ends SIGNOFF OPEN.
 
 ## Running it
 
@@ -85,7 +113,7 @@ On a fresh machine of this kind, the whole channel at tt runs with
 
     make channel
 
-which builds the netlists and the logic and prints the channel's figures
+which builds the netlists, the logic and the layout and prints the channel's figures
 (planted +5.1 mV, start-up, calibration and a 250 kHz tone). The tests run
 with
 
