@@ -166,8 +166,8 @@ Open items
   60 deg budget (the 45 deg row is met). A larger CMFB mirror would lower it
   further (see the note on the CMFB mirror length).
 - The set point spreads by 2.7 mV (1 sigma) over the 12 seeds on the
-  schematic, above the 2 mV budget. The largest shift over 100 seeds is
-  8.85 mV against the 15 mV limit.
+  schematic, above the 2 mV budget. The largest shift over 100 seeds on the
+  extracted core is 8.18 mV against the 15 mV limit (``doc/mismatch.rst``).
 - At the negative output peak the CMFB tail node falls to 0.24 V at ss_cold
   and 0.22 V at ss_hot, below the 0.25 V budget, because the stack's
   overdrive for the linear range comes out of it. M18 keeps 0.13 V of

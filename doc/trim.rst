@@ -104,9 +104,8 @@ Half step                   0.483 LSB at tt        0.480 to 0.486 LSB over
                                                    the corners
 ==========================  =====================  ===========================
 
-These figures are from the schematic, by ``signoff sim CONFIG dac_dnl --corner
-CORNER -j 2`` with ``--samples 0``, 12 or 100, where CONFIG is the project's
-configuration with the ``dac_dnl`` bench entry added. One corner takes 6 s,
+These figures are from the schematic, by ``signoff sim signoff/tapvane.toml
+dac_dnl --corner CORNER -j 2`` with ``--samples 0``, 12 or 100. One corner takes 6 s,
 12 seeds 27 s and 100 seeds 3 min 26 s of wall time on two cores.
 
 The 12 seeds hold the limit, but 2 of the 100 do not. Units of twice the length bring the worst of 100
@@ -186,9 +185,8 @@ Results
 The reference figures come from the sign-off run of the whole configuration
 on the schematic, made after the resistor unit was widened, which moved the
 reference's margin at tt from 77.1 to 75.2 deg. The comparator figures come
-from ``signoff sim CONFIG comparator --corner tt --samples 12 -j 2`` on the
-schematic, with CONFIG the project's configuration with the comparator's
-mean and 3 sigma rows added, from the same command with ``--samples 100``
+from ``signoff sim signoff/tapvane.toml comparator --corner tt --samples 12
+-j 2`` on the schematic, from the same command with ``--samples 100``
 (15 min 38 s of wall time on two cores), and from it with ``--samples 0`` at
 each corner.
 
