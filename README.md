@@ -124,15 +124,23 @@ which runs the project's own tests (`tclsh tests/run.tcl`), prints
 `.ci/run` installs the packages, empties HOME and calls `make test`.
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
-ngspice 45 with its ivlng d_cosim library, xschem, Icarus Verilog, Yosys, and
-the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: its
+ngspice 45 with its ivlng d_cosim library, xschem, Magic, Netgen, KLayout,
+Icarus Verilog, Yosys, and the sky130A PDK under `$PDK_ROOT`. The layout is
+built by `make layout`, and `klayout -zz -r layout/png.py` redraws
+`doc/ota_core_layout.png` (KLayout runs only Python and Ruby macros, so this
+one script is not Tcl). `make optable` rewrites the amplifier's
+operating-point table, and `make mismatch` and `make crossings` rewrite their
+records in `doc/`. `signoff` is the project's sign-off: its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the pending list.
 
 ## Run times
 
-On this machine (8 cores, 23 GB), `.ci/run` on a clean clone took 1 min 54 s
-of wall time and 11.9 min of CPU time, nearly all of it in `signoff run`,
-which runs the benches in parallel. One `make channel` run (one whole-channel
-transient of 26 us at tt, with the logic in d_cosim) took 11.1 s of wall time
-and 11.5 s of CPU time, within the 60 s budget of a run.
+On this machine (8 cores, 23 GB), `.ci/run` on a clean clone took 12 min 14 s
+of wall time and 71.6 min of CPU time, nearly all of it in the two `signoff
+run`s, which run the benches in parallel. One `make channel` run took 72 s of
+wall time, of which the extraction and match of `ota_core` take about 40 s;
+the whole-channel transient itself (28 us at tt from a supply ramp, with the
+logic in d_cosim and the extracted core) took 33 s of CPU time, within the
+60 s budget of a run. `make mismatch` took 48 min of wall time on 7 cores and
+`make crossings` 5.5 min on 5.
