@@ -120,11 +120,13 @@ C {lab_pin.sym} 420 1170 0 0 {name=l11bs lab=vdd}
 C {lab_pin.sym} 380 1200 0 0 {name=l11bg lab=dcm}
 C {lab_pin.sym} 420 1230 0 0 {name=l11bd lab=dcm}
 C {lab_pin.sym} 420 1200 0 0 {name=l11bb lab=vdd}
+T {second part of M11; the kit bins W up to 1000 um} 460 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=M11C L=1.5 W=800 nf=1 ad=232 as=232 pd=1600.58 ps=1600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l11cs lab=vdd}
 C {lab_pin.sym} 780 1200 0 0 {name=l11cg lab=dcm}
 C {lab_pin.sym} 820 1230 0 0 {name=l11cd lab=dcm}
 C {lab_pin.sym} 820 1200 0 0 {name=l11cb lab=vdd}
+T {third part of M11} 860 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=M12A L=1.5 W=800 nf=1 ad=232 as=232 pd=1600.58 ps=1600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l12as lab=vdd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l12ag lab=dref}
@@ -136,11 +138,13 @@ C {lab_pin.sym} 1620 1170 0 0 {name=l12bs lab=vdd}
 C {lab_pin.sym} 1580 1200 0 0 {name=l12bg lab=dref}
 C {lab_pin.sym} 1620 1230 0 0 {name=l12bd lab=dref}
 C {lab_pin.sym} 1620 1200 0 0 {name=l12bb lab=vdd}
+T {matches M11B} 1660 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=M12C L=1.5 W=800 nf=1 ad=232 as=232 pd=1600.58 ps=1600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 0 {name=l12cs lab=vdd}
 C {lab_pin.sym} 1980 1200 0 0 {name=l12cg lab=dref}
 C {lab_pin.sym} 2020 1230 0 0 {name=l12cd lab=dref}
 C {lab_pin.sym} 2020 1200 0 0 {name=l12cb lab=vdd}
+T {matches M11C} 2060 1110 0 0 0.2 0.2 {}
 T {CASCODE BIAS} -40 1400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M46 L=1.5 W=300 nf=1 ad=87 as=87 pd=600.58 ps=600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l46s lab=vdd}

@@ -3,8 +3,10 @@ Amplifier
 
 The amplifier is a fully differential two-stage Miller OTA (``ota_core``) with
 a continuous-time CMFB, closed for a gain of 10 by the ``feedback`` cell and
-biased from the ``bias`` mirror bank. Every figure in this note comes from
-schematic (transistor) simulation with the estimated wire loads of each leaf.
+biased from the ``bias`` mirror bank. The figures in this note come from
+schematic simulation unless they name the extracted core. The schematic of
+``ota_core`` carries no estimated wire loads, since LVS compares it with the
+drawn cell, and the other leaves keep theirs.
 
 OTA
 ---
@@ -29,8 +31,10 @@ The cascode's gate ``pcas`` is one cascode VSG below ``rep``, the drain of a
 replica of M11 (M46) at 10 uA, and the cascode bias diode M47 is a replica of
 M44 at its current density. The source of each cascode therefore follows
 ``dcm``, so M8 and M9 have the VSD of M11 at every corner and the mirror
-ratio does not depend on the stage-1 output voltage. Without the cascode the
-controlled loads (gds 9.6 uS each at tt) set the stage-1 output resistance.
+ratio does not depend on the stage-1 output voltage. Without the cascode each
+controlled load (M8A with M8B) has a gds of 9.6 uS at tt, twice that of the
+input device, and sets the stage-1 output resistance (see the note on the
+CMFB mirror length).
 
 The fixed-load diode is fed by M5, which has twice the width of the ``ib``
 diode M4 at the same L. M5 has a cascode (M43) whose gate is at ``vcm``. M43 is an
@@ -73,7 +77,8 @@ swing of each output. With the real body effect the stacks run at gm/ID 4.0
 at tt and 4.5 at ss_cold, which gives 0.28 V and 0.25 V (table below). The
 longer stack costs tail headroom: at the negative peak of the swing the
 reference side carries most of the tail current, and the tail node of that
-pair falls to 0.24 V at ss_cold, with 0.13 V of VDS - VDSAT left on M18.
+pair falls to 0.24 V at ss_cold (``headroom_op``), and an ``.op`` of the
+same circuit (a scratch deck, not kept) left 0.13 V of VDS - VDSAT on M18.
 
 The CMFB's gain against the set-point errors of stage 1 is the controlled
 current times (gm/ID)/2 of the sense devices, so the controlled part carries
@@ -171,4 +176,4 @@ Open items
 - At the negative output peak the CMFB tail node falls to 0.24 V at ss_cold
   and 0.22 V at ss_hot, below the 0.25 V budget, because the stack's
   overdrive for the linear range comes out of it. M18 keeps 0.13 V of
-  VDS - VDSAT at ss_cold.
+  VDS - VDSAT at ss_cold in the scratch .op above.
