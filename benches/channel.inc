@@ -1,6 +1,6 @@
 * CONDITIONS
 * The unit is the input-referred offset that one Iu cancels at the source,
-* Iu (Rin + Rs), at tt. A code step moves two units (0.540 mV in the dac_ref
+* Iu (Rin + Rs), at tt. A code step moves two units (about 0.54 mV in the dac_ref
 * bench). The unit only sets code_nearest.
 .param unit=0.270m
 .param tone=10m ftone=250k
@@ -162,4 +162,10 @@ echo "code_error = $&code_error"
 echo "done_us = $&done_us"
 echo "vos_before_mv = $&before_mv"
 echo "vos_after_mv = $&after_mv"
+
+* PLOT DATA
+let code_now = (v(d0) gt 0.9) + 2*(v(d1) gt 0.9) + 4*(v(d2) gt 0.9) + 8*(v(d3) gt 0.9) + 16*(v(d4) gt 0.9) + 32*(v(d5) gt 0.9)
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat difference code_now done
 .endc

@@ -137,12 +137,47 @@ C {lab_pin.sym} 3820 1370 0 0 {name=l553 lab=copy}
 C {lab_pin.sym} 3780 1400 0 0 {name=l554 lab=copy}
 C {lab_pin.sym} 3820 1430 0 0 {name=l555 lab=vss}
 C {lab_pin.sym} 3820 1400 0 0 {name=l556 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M10 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 370 0 0 {name=l39 lab=iu}
-C {lab_pin.sym} 1980 400 0 0 {name=l40 lab=copy}
-C {lab_pin.sym} 2020 430 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 2020 400 0 0 {name=l42 lab=vss}
-T {one more copy of M9_1 to M9_14 gives Iu, 20 um2 for about 1% mismatch} 2060 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M10_1 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 0 {name=l601 lab=iu}
+C {lab_pin.sym} 1980 400 0 0 {name=l602 lab=copy}
+C {lab_pin.sym} 2020 430 0 0 {name=l603 lab=vss}
+C {lab_pin.sym} 2020 400 0 0 {name=l604 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M10_2 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 370 0 0 {name=l605 lab=iu}
+C {lab_pin.sym} 2180 400 0 0 {name=l606 lab=copy}
+C {lab_pin.sym} 2220 430 0 0 {name=l607 lab=vss}
+C {lab_pin.sym} 2220 400 0 0 {name=l608 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=M10_3 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 370 0 0 {name=l609 lab=iu}
+C {lab_pin.sym} 2380 400 0 0 {name=l610 lab=copy}
+C {lab_pin.sym} 2420 430 0 0 {name=l611 lab=vss}
+C {lab_pin.sym} 2420 400 0 0 {name=l612 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=M10_4 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 370 0 0 {name=l613 lab=iu}
+C {lab_pin.sym} 2580 400 0 0 {name=l614 lab=copy}
+C {lab_pin.sym} 2620 430 0 0 {name=l615 lab=vss}
+C {lab_pin.sym} 2620 400 0 0 {name=l616 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=M10_5 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 370 0 0 {name=l617 lab=iu}
+C {lab_pin.sym} 2780 400 0 0 {name=l618 lab=copy}
+C {lab_pin.sym} 2820 430 0 0 {name=l619 lab=vss}
+C {lab_pin.sym} 2820 400 0 0 {name=l620 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=M10_6 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 370 0 0 {name=l621 lab=iu}
+C {lab_pin.sym} 2980 400 0 0 {name=l622 lab=copy}
+C {lab_pin.sym} 3020 430 0 0 {name=l623 lab=vss}
+C {lab_pin.sym} 3020 400 0 0 {name=l624 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=M10_7 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 370 0 0 {name=l625 lab=iu}
+C {lab_pin.sym} 3180 400 0 0 {name=l626 lab=copy}
+C {lab_pin.sym} 3220 430 0 0 {name=l627 lab=vss}
+C {lab_pin.sym} 3220 400 0 0 {name=l628 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 400 0 0 {name=M10_8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 370 0 0 {name=l629 lab=iu}
+C {lab_pin.sym} 3380 400 0 0 {name=l630 lab=copy}
+C {lab_pin.sym} 3420 430 0 0 {name=l631 lab=vss}
+C {lab_pin.sym} 3420 400 0 0 {name=l632 lab=vss}
+T {8 copies of M9_1 to M9_14, one for each unit of the bias diode in trim_dac, so that iu settles before the search} 2060 340 0 0 0.2 0.2 {}
 T {STRING OF RIN UNITS} 2360 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2400 0 0 0 {name=R1 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l43 lab=rtop}

@@ -21,12 +21,23 @@ within 10 mV of its final value at 13.5 us with L 10 and at 33.9 us with L 20
 (copy of the start-up bench with ``iu`` saved, tt, schematic). With L 20 the
 first trials of the search ran on unit currents well below Iu.
 
-Status
-------
+First status
+------------
 
-The units stay at L 10. The channel benches now start from a 1 us supply
+The units stayed at L 10. The channel benches now start from a 1 us supply
 ramp, and ``channel`` and ``channel_neg`` end at codes 41 and 22 at all five
 corners with at most 0.25 mV left (``signoff sim`` of a ramped copy of the
 channel benches, schematic). ``iu`` is still settling while the first trials
 run, so longer units need more current in the bias diode first, for example
 MD as several units fed by as many copies of M10 in ``dac_ref``.
+
+Second fix
+----------
+
+The units are now W 1, L 20, and the bias diode is eight units fed by eight
+copies of M10 in ``dac_ref``, so 8 Iu pulls ``iu`` down after the ramp. It
+settles by 5.3 us to 7.1 us over the corners, and the worst trim error that
+the settling leaves at a decision is 1.3 uV (ss_hot), which the row
+``iu_decision_error`` now judges. The 100 seeds at tt give 0.017 to 0.139 LSB.
+The notes on the DNL over 100 seeds and on the unit current settling before
+the search record the attempts.

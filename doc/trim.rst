@@ -16,8 +16,9 @@ A small 5T error amplifier compares the top of the string (``rtop``) with
 of the pass device M7, which feeds the string. The string is 36 res_high_po_2p85
 units of L = 7.52 um, the same unit as Rin, so the string current is
 0.9 V / (36 Rin), about 25 uA, and Iu Rin holds at every corner. M8 copies 1/7
-of the pass current into fourteen NMOS diodes (M9_1 to M9_14), and M10, one more
-copy of those, pulls Iu out of the bias diode in ``trim_dac`` through ``iu``.
+of the pass current into fourteen NMOS diodes (M9_1 to M9_14), and M10_1 to
+M10_8, eight more copies of those, pull Iu each out of the eight bias units in
+``trim_dac`` through ``iu``.
 
 ==========  ==============================  ========================================================================
 Device      Size (um)                       Reason
@@ -30,7 +31,7 @@ C1          cap_mim_m3_1 30 x 30            dominant pole on ``drive``, to vdd
 M7          pfet_01v8_lvt W 28 L 4 nf 14    string current, 2 um fingers as in M8
 M8          pfet_01v8_lvt W 4 L 4 nf 2      1/7 of M7
 M9_1..14    nfet_01v8 W 1 L 20 each         separate copies of M10
-M10         nfet_01v8 W 1 L 20              Iu, 20 um2 for about 1% mismatch
+M10_1..8    nfet_01v8 W 1 L 20 each         Iu each, one for every bias unit of the DAC
 R1..R36     res_high_po_2p85 L 7.52         Rin units
 ==========  ==============================  ========================================================================
 
@@ -41,9 +42,9 @@ corners. The note on the reference mirror has the numbers.
 Trim DAC (trim_dac)
 -------------------
 
-The bias diode MD is the same pfet_01v8_lvt device as a unit (W 1, L 10), so
-each unit copies Iu 1:1. A 10 x 10 um MIM capacitor holds the unit gates to vdd
-against switching kicks. Bit k has 2^k unit instances, each its own device so
+The bias diode is eight units in parallel (MD_1 to MD_8), each the same
+pfet_01v8_lvt device as a unit (W 1, L 20), so each unit copies Iu 1:1. A
+10 x 10 um MIM capacitor holds the unit gates to vdd against switching kicks. Bit k has 2^k unit instances, each its own device so
 that each draws its own mismatch. The half unit is two units in series with one
 gate, which acts as one device of twice the length and tracks the unit over the
 corners. Each group has a pair of pfet_01v8_lvt switches (W 1, L 0.35). The
@@ -90,28 +91,34 @@ unparsable DAC.
 ==========================  =====================  ===========================
 Figure                      Value                  Run
 ==========================  =====================  ===========================
-DNL, no mismatch            0.018 LSB at tt,       each of the five corners
-                            0.028 LSB at ss_cold
-INL, no mismatch            0.009 LSB at tt,       each of the five corners
-                            0.014 LSB at ss_cold
-DNL, 12 seeds at tt         0.072 to 0.212 LSB     worst at seed 5
-INL, 12 seeds at tt         0.067 to 0.151 LSB
-DNL, 100 seeds at tt        0.038 to 0.361 LSB     mean 0.127, sigma 0.060,
-                                                   2 seeds above 0.3
-LSB (``half`` low)          514.0 nA at tt         454.8 nA at ss_cold,
-                                                   588.5 nA at ff_hot
-Half step                   0.483 LSB at tt        0.480 to 0.486 LSB over
+DNL, no mismatch            0.017 LSB at tt,       tt, ss_cold and ff_hot
+                            0.031 LSB at ss_cold
+INL, no mismatch            0.009 LSB at tt,       tt, ss_cold and ff_hot
+                            0.016 LSB at ss_cold
+DNL, 12 seeds at tt         0.017 to 0.109 LSB     worst at seed 5
+INL, 12 seeds at tt         0.015 to 0.067 LSB
+DNL, 100 seeds at tt        0.017 to 0.139 LSB     mean 0.068, sigma 0.027,
+                                                   none above 0.3
+LSB (``half`` low)          511.8 nA at tt         452.9 nA at ss_cold,
+                                                   585.6 nA at ff_hot
+Half step                   0.485 LSB at tt        0.481 to 0.489 LSB over
                                                    the corners
 ==========================  =====================  ===========================
 
 These figures are from the schematic, by ``signoff sim signoff/tapvane.toml
-dac_dnl --corner CORNER -j 2`` with ``--samples 0``, 12 or 100. One corner takes 6 s,
-12 seeds 27 s and 100 seeds 3 min 26 s of wall time on two cores.
+dac_dnl iu_settling`` with ``--samples 0`` and 12, and by ``signoff sim
+signoff/tapvane.toml dac_dnl --corner tt --samples 100 -j 2``.
 
-The 12 seeds hold the limit, but 2 of the 100 do not. Units of twice the length bring the worst of 100
-seeds to 0.195 LSB but break the calibration after a supply ramp, as the note
-on the trim DAC's DNL and the start-up describes, so the units stay at W 1,
-L 10.
+The units are W 1, L 20, which holds every one of the 100 seeds below
+0.3 LSB. Their gates would leave ``iu`` settling long after the search if Iu
+alone pulled it down after the supply ramp, as the note on the trim DAC's
+DNL and the start-up describes. The bias diode is therefore eight units
+(MD_1 to MD_8) fed by eight copies of M10, so 8 Iu pulls ``iu`` down and it
+settles by 5.3 us to 7.1 us over the corners. The ``iu_settling`` bench
+runs ``bias``, ``dac_ref`` and ``trim_dac`` from the supply ramp and prints
+the trim error, referred to the mixer, that the unit current still carries
+at each of the six decisions. The row ``iu_decision_error`` holds the worst
+to a tenth of half a step (0.027 mV), and it is 1.3 uV at ss_hot.
 
 Comparator (comp_preamp, comp_latch)
 ------------------------------------
@@ -196,8 +203,8 @@ Figure                     Value                 Bench
 Reference phase margin     75.2 deg at tt,       ``dac_ref`` (row at least 45)
                            73.3 deg at ss_cold
 Reference crossover        6.07 MHz              ``dac_ref`` at tt
-Iu                         257.0 nA              ``dac_ref``, mean over 63.5 units
-Step 2 Iu (Rin + 50 Ohm)   0.540 mV              ``dac_ref``, Rin taken as 1 kOhm
+Iu                         255.9 nA              ``dac_ref``, mean over 63.5 units
+Step 2 Iu (Rin + 50 Ohm)   0.537 mV              ``dac_ref``, Rin taken as 1 kOhm
 Comparator offset          -1.12 to +1.58 mV     ``comparator``, 12 seeds
 Offset mean, sigma         +0.20 mV, 0.70 mV     ``comparator``, 12 seeds
 Mean -/+ 3 sigma           -1.91 to +2.31 mV     ``comparator``, 12 seeds

@@ -8,7 +8,8 @@ set labels 0
 
 # SIZES
 set unit_w 1
-set unit_l 10
+set unit_l 20
+set bias_units 8
 set switch_w 1
 set switch_l 0.35
 set inverter_wp 1
@@ -71,12 +72,14 @@ foreach port $ports {
 
 # BIAS DIODE
 note -40 -140 "BIAS DIODE" 0.3
-mos p MD 0 0 pfet_01v8_lvt $unit_w $unit_l iu iu vdd vdd
+for {set copy 1} {$copy <= $bias_units} {incr copy} {
+    mos p MD_$copy [expr {($copy - 1)*300}] 0 pfet_01v8_lvt $unit_w $unit_l iu iu vdd vdd
+}
 note 60 -60 "same as a unit, so each unit copies Iu 1:1, lvt because a pfet_01v8 diode takes 1.25 V at ss_cold"
-emit "C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}"
-pin 400 -30 vdd
-pin 400 30 iu
-note 440 -60 "holds the unit gates against switching kicks"
+emit "C {sky130_fd_pr/cap_mim_m3_1.sym} [expr {$bias_units*300 + 100}] 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}"
+pin [expr {$bias_units*300 + 100}] -30 vdd
+pin [expr {$bias_units*300 + 100}] 30 iu
+note [expr {$bias_units*300 + 140}] -60 "holds the unit gates against switching kicks"
 
 # UNIT SOURCES
 # Row k holds the 2^k units of bit k, each its own instance so that each draws
@@ -88,7 +91,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
         set x [expr {$copy*300}]
         mos p MU${bit}_$copy $x $y pfet_01v8_lvt $unit_w $unit_l unit$bit iu vdd vdd
     }
-    note 60 [expr {$y - 60}] "10 um2 a unit for DNL, VSD about 0.9 V"
+    note 60 [expr {$y - 60}] "[expr {$unit_w*$unit_l}] um2 a unit for DNL, VSD about 0.9 V"
 }
 
 # HALF UNIT
