@@ -72,25 +72,25 @@ C {lab_pin.sym} 1620 430 0 0 {name=l10d lab=pfix}
 C {lab_pin.sym} 1620 400 0 0 {name=l10b lab=vdd}
 T {fixed-load diode, 20 uA; L 12 like M6} 1660 310 0 0 0.2 0.2 {}
 T {CONTROLLED LOADS} -40 600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M8A L=1.5 W=600 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M8A L=1.25 W=502.5 nf=1 ad=145.725 as=145.725 pd=1005.58 ps=1005.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l8as lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l8ag lab=dcm}
 C {lab_pin.sym} 20 830 0 0 {name=l8ad lab=cp}
 C {lab_pin.sym} 20 800 0 0 {name=l8ab lab=vdd}
 T {controlled load 40 uA with M8B, half of M11, cascoded by M44; it carries most of the stage-1 current, so the CMFB gain is high against the set-point errors} 60 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=M8B L=1.5 W=600 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=M8B L=1.25 W=502.5 nf=1 ad=145.725 as=145.725 pd=1005.58 ps=1005.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l8bs lab=vdd}
 C {lab_pin.sym} 380 800 0 0 {name=l8bg lab=dcm}
 C {lab_pin.sym} 420 830 0 0 {name=l8bd lab=cp}
 C {lab_pin.sym} 420 800 0 0 {name=l8bb lab=vdd}
 T {second half of M8; the kit bins W up to 1000 um} 460 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=M9A L=1.5 W=600 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=M9A L=1.25 W=502.5 nf=1 ad=145.725 as=145.725 pd=1005.58 ps=1005.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l9as lab=vdd}
 C {lab_pin.sym} 780 800 0 0 {name=l9ag lab=dcm}
 C {lab_pin.sym} 820 830 0 0 {name=l9ad lab=cn}
 C {lab_pin.sym} 820 800 0 0 {name=l9ab lab=vdd}
 T {matches M8A} 860 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=M9B L=1.5 W=600 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=M9B L=1.25 W=502.5 nf=1 ad=145.725 as=145.725 pd=1005.58 ps=1005.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l9bs lab=vdd}
 C {lab_pin.sym} 1180 800 0 0 {name=l9bg lab=dcm}
 C {lab_pin.sym} 1220 830 0 0 {name=l9bd lab=cn}
@@ -109,44 +109,44 @@ C {lab_pin.sym} 2020 830 0 0 {name=l45d lab=s1n}
 C {lab_pin.sym} 2020 800 0 0 {name=l45b lab=vdd}
 T {matches M44} 2060 710 0 0 0.2 0.2 {}
 T {CMFB DIODES} -40 1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M11A L=1.5 W=800 nf=1 ad=232 as=232 pd=1600.58 ps=1600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=M11A L=1.25 W=670 nf=1 ad=194.3 as=194.3 pd=1340.58 ps=1340.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l11as lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l11ag lab=dcm}
 C {lab_pin.sym} 20 1230 0 0 {name=l11ad lab=dcm}
 C {lab_pin.sym} 20 1200 0 0 {name=l11ab lab=vdd}
-T {output-side diode, 80 uA in three parts; W/L 1600 puts it in weak inversion, so dcm stays high enough for the top sense device at ss_cold} 60 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=M11B L=1.5 W=800 nf=1 ad=232 as=232 pd=1600.58 ps=1600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {output-side diode, 80 uA in three parts; W/L 1600 puts it in weak inversion, so dcm stays high enough for the top sense device at ss_cold; L 1.25 keeps the mirror pole well above the CM crossover} 60 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=M11B L=1.25 W=670 nf=1 ad=194.3 as=194.3 pd=1340.58 ps=1340.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l11bs lab=vdd}
 C {lab_pin.sym} 380 1200 0 0 {name=l11bg lab=dcm}
 C {lab_pin.sym} 420 1230 0 0 {name=l11bd lab=dcm}
 C {lab_pin.sym} 420 1200 0 0 {name=l11bb lab=vdd}
 T {second part of M11; the kit bins W up to 1000 um} 460 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=M11C L=1.5 W=800 nf=1 ad=232 as=232 pd=1600.58 ps=1600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=M11C L=1.25 W=670 nf=1 ad=194.3 as=194.3 pd=1340.58 ps=1340.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l11cs lab=vdd}
 C {lab_pin.sym} 780 1200 0 0 {name=l11cg lab=dcm}
 C {lab_pin.sym} 820 1230 0 0 {name=l11cd lab=dcm}
 C {lab_pin.sym} 820 1200 0 0 {name=l11cb lab=vdd}
 T {third part of M11} 860 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=M12A L=1.5 W=800 nf=1 ad=232 as=232 pd=1600.58 ps=1600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=M12A L=1.25 W=670 nf=1 ad=194.3 as=194.3 pd=1340.58 ps=1340.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l12as lab=vdd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l12ag lab=dref}
 C {lab_pin.sym} 1220 1230 0 0 {name=l12ad lab=dref}
 C {lab_pin.sym} 1220 1200 0 0 {name=l12ab lab=vdd}
 T {reference-side diode, matches M11} 1260 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=M12B L=1.5 W=800 nf=1 ad=232 as=232 pd=1600.58 ps=1600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=M12B L=1.25 W=670 nf=1 ad=194.3 as=194.3 pd=1340.58 ps=1340.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l12bs lab=vdd}
 C {lab_pin.sym} 1580 1200 0 0 {name=l12bg lab=dref}
 C {lab_pin.sym} 1620 1230 0 0 {name=l12bd lab=dref}
 C {lab_pin.sym} 1620 1200 0 0 {name=l12bb lab=vdd}
 T {matches M11B} 1660 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=M12C L=1.5 W=800 nf=1 ad=232 as=232 pd=1600.58 ps=1600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=M12C L=1.25 W=670 nf=1 ad=194.3 as=194.3 pd=1340.58 ps=1340.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 0 {name=l12cs lab=vdd}
 C {lab_pin.sym} 1980 1200 0 0 {name=l12cg lab=dref}
 C {lab_pin.sym} 2020 1230 0 0 {name=l12cd lab=dref}
 C {lab_pin.sym} 2020 1200 0 0 {name=l12cb lab=vdd}
 T {matches M11C} 2060 1110 0 0 0.2 0.2 {}
 T {CASCODE BIAS} -40 1400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M46 L=1.5 W=300 nf=1 ad=87 as=87 pd=600.58 ps=600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M46 L=1.25 W=250 nf=1 ad=72.5 as=72.5 pd=500.58 ps=500.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l46s lab=vdd}
 C {lab_pin.sym} -20 1600 0 0 {name=l46g lab=rep}
 C {lab_pin.sym} 20 1630 0 0 {name=l46d lab=rep}

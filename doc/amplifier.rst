@@ -24,7 +24,7 @@ stage-1 gain. Each load has two parts in parallel:
 
 - a fixed part (M6, M7, 10 uA, L = 12 um) mirrored from the fixed-load diode
   M10;
-- a controlled part (M8, M9, 40 uA, L = 1.5 um) mirrored 1:2 from the CMFB
+- a controlled part (M8, M9, 40 uA, L = 1.25 um) mirrored 1:2 from the CMFB
   output-side diode M11, which carries 80 uA, with a cascode (M44, M45).
 
 The cascode's gate ``pcas`` is one cascode VSG below ``rep``, the drain of a
@@ -87,7 +87,7 @@ set point far less, and the spread is set by the diode mirror M11 to M8 and
 by the tail M3 (see the note on the CM set point over mismatch).
 
 The diodes and controlled loads are pfet_01v8_lvt at W/L = 1600 (M11) and 800
-(M8) with L = 1.5 um, which puts them in weak inversion. The top sense device
+(M8) with L = 1.25 um, which puts them in weak inversion. The top sense device
 is saturated only while ``dcm`` is less than the native device's threshold
 below its gate, and that threshold is about 0.23 V with body effect at
 ss_cold, so ``dcm`` must reach about 1.0 V there at the 1.15 V peak. The ``headroom_op`` bench
@@ -95,7 +95,9 @@ forces the outputs to 1.15 V and 0.65 V and reads VDS - VDSAT of the top sense
 device from a replica at its node voltages. The short channel keeps the
 capacitance of ``dcm`` low enough for the CM margin, and the cascode makes up
 the output resistance that the short channel costs (see the note on the CMFB
-mirror length).
+mirror length). The mirror was shortened from L = 1.5 um to 1.25 um at the
+same W/L, with the replica M46 alike, to meet the 60 deg CM margin budget at
+tt (see the note on the amplifier budgets).
 
 The sense gates are on their own ports, so the loop benches can break each
 loop between the stage-2 drain and the node that carries the sense gate.
@@ -127,13 +129,15 @@ shows the current of all its parts.
 Results
 -------
 
-The figures of every row at the five corners are in ``doc/corners.rst``,
+The figures of every row at the five corners are in the table Results at the corners,
 written from the sign-off run with ``ota_core`` simulated from its
 extraction and the other leaves on their schematics. The 100-seed record is
-``doc/mismatch.rst`` and the crossings are in ``doc/crossings.rst``. The
+the table Mismatch over 100 seeds, and the crossings are in the table
+Crossings of the corner ranges. The
 extraction lowers the closed-loop bandwidth by about 10 % against the
 schematic (11.46 against 12.73 MHz at tt, 8.80 against 9.67 MHz at ss_hot),
-and the wiring capacitance of the main nets is given in ``doc/layout.rst``.
+and the wiring capacitance of the main nets is given in the note OTA core
+layout.
 
 Crossings
 ---------
@@ -156,24 +160,29 @@ Every block worked at every crossing, and the channel ended at code 41 with
 at most 0.21 mV left. Two rows that the specification holds at typical only
 were missed there: the supply current reached 1.216 mA at ``ff_rchigh_hot``
 against 1.2 mA, and the gain error (a stretch row) reached 0.594 % at
-``fast_hot_low``. Both are listed in ``signoff/pending``. The comparator's
-rows are over mismatch only, so its crossings are covered by the channel
-runs. The table is ``doc/crossings.rst``.
+``fast_hot_low``. Both rows are held at typical, where they are met, so
+the crossing figures are recorded here and judged by no limit. The
+comparator's rows are over mismatch only, so its crossings are covered by
+the channel runs. The table is Crossings of the corner ranges.
 
-Open items
-----------
+Budgets out of reach
+--------------------
 
-- The whole-channel supply at tt is 1.068 mA, inside the 1.2 mA limit of the
-  specification but above the 0.84 mA budget. Stage 2 runs at 350 uA a side
-  for the open-loop gain, and the CMFB tails at 80 uA each for the set-point
-  spread.
-- The CM margin is 53.0 deg at ff_cold on the extracted core, below the
-  60 deg budget (the 45 deg row is met). A larger CMFB mirror would lower it
-  further (see the note on the CMFB mirror length).
-- The set point spreads by 2.7 mV (1 sigma) over the 12 seeds on the
-  schematic, above the 2 mV budget. The largest shift over 100 seeds on the
-  extracted core is 8.18 mV against the 15 mV limit (``doc/mismatch.rst``).
-- At the negative output peak the CMFB tail node falls to 0.24 V at ss_cold
-  and 0.22 V at ss_hot, below the 0.25 V budget, because the stack's
-  overdrive for the linear range comes out of it. M18 keeps 0.13 V of
-  VDS - VDSAT at ss_cold in the scratch .op above.
+Three budgets of the architecture are missed while their rows are met. The
+note on the amplifier budgets records at least three attempts on each.
+
+- The whole-channel supply at tt is 1.070 mA, inside the 1.2 mA limit of the
+  specification but above the 0.84 mA budget. The 0.5 % gain-error row holds
+  stage 2 at about 290 uA a side or more, and the CMFB tails run at 80 uA
+  each for the set-point spread.
+- The set point spreads by 2.90 mV (1 sigma) over the 12 seeds on the
+  schematic, above the 2 mV budget. The CMFB gain is set by the sense pairs'
+  gm/ID and the controlled current, and more mirror area costs CM margin.
+- At the negative output peak the CMFB tail node falls to 0.24 V at ss_cold,
+  below the 0.25 V budget, because the stack's overdrive for the linear range
+  comes out of it. M18 keeps 0.13 V of VDS - VDSAT at ss_cold in the scratch
+  .op above.
+
+The CM margin met its 60 deg budget once the CMFB mirror was shortened to
+L = 1.25 um (64.0 deg at tt on the schematic, 60.5 deg at ff_cold on the
+extracted core).

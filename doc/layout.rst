@@ -66,8 +66,8 @@ Matching
 Area
 ----
 
-The core is 211.2 um by 234.3 um. ``signoff run signoff/ota_core.toml -j 2
---out build/run-layout`` reports ``ota_core.area_um2`` = 49,494 um2, inside
+The core is 204.5 um by 233.9 um. ``signoff run signoff/ota_core.toml``
+reports ``ota_core.area_um2`` = 47,826 um2, inside
 the 50,000 um2 budget. The CMFB loads and diodes with their cascodes fill
 the widest band, which sets the width.
 
@@ -91,17 +91,17 @@ feedback network's units on the outputs, with the operating point held by
      - ff_cold
      - ff_hot
    * - Extracted layout
-     - 135.9
-     - 198.9
-     - 124.6
-     - 148.7
-     - 98.5
+     - 136.6
+     - 199.6
+     - 125.2
+     - 149.6
+     - 99.0
    * - Schematic
-     - 137.5
-     - 196.4
+     - 137.9
+     - 196.8
      -
      -
-     - 103.2
+     - 103.6
 
 The schematic row comes from ``signoff sim signoff/ota_core.toml ota --corner
 tt,ss_cold,ff_hot --schematic -j 2 --out build/run-layout/schematic``; ss_hot
@@ -112,7 +112,7 @@ and Cc, which is why the frequency is above gm1/(2 pi Cc).
 Wiring capacitance
 ------------------
 
-The run's extraction gives 6,634 fF of wiring capacitance in all
+The run's extraction gives 6,383 fF of wiring capacitance in all
 (``ota_core.wiring_fF``). The table sums, for each main net, every
 capacitor of ``build/extracted/ota_core.spice`` (written by ``signoff extract
 signoff/ota_core.toml ota_core``) that touches the net, to ground and to other
@@ -124,25 +124,25 @@ nets.
    * - Net
      - Wiring (fF)
    * - ``s1p``, ``s1n``
-     - 356, 359
+     - 346, 353
    * - ``outp``, ``outn``
-     - 173, 172
+     - 171, 171
    * - ``inp``, ``inn``
      - 112, 119
    * - ``tail``
      - 119
    * - ``zp``, ``zn``
-     - 109, 109
+     - 105, 105
    * - ``dcm``, ``dref``
-     - 708, 345
+     - 580, 296
    * - ``cp``, ``cn``
-     - 231, 232
+     - 207, 208
    * - ``pfix``
-     - 315
+     - 314
    * - ``pcas``
-     - 131
+     - 130
    * - ``ib``
-     - 285
+     - 286
    * - ``vcm``
      - 105
    * - ``sensep``, ``sensen``
@@ -155,10 +155,10 @@ In the channel
 --------------
 
 ``signoff/tapvane.toml`` gives ``ota_core`` its layout key, so every row of
-the channel is simulated on the extracted core (``doc/corners.rst``). The
+the channel is simulated on the extracted core (the table Results at the corners). The
 extracted column below is from that sign-off run. The schematic column is
 ``signoff sim signoff/tapvane.toml closed_loop dm_loop cm_loop --corner tt
---schematic``, run from a copy of the configuration before the key was added.
+--schematic``.
 Both use the schematic netlists of ``bias`` and ``feedback``.
 
 .. list-table:: tt
@@ -168,23 +168,23 @@ Both use the schematic netlists of ``bias`` and ``feedback``.
      - Extracted core
      - Schematic core
    * - ``closed_loop bw_mhz``
-     - 11.46
+     - 11.52
      - 12.75
    * - ``closed_loop gain_err_pct``
-     - 0.435
-     - 0.436
+     - 0.449
+     - 0.450
    * - ``dm_loop pm_deg``
-     - 69.2
+     - 69.1
      - 67.7
    * - ``dm_loop ugf_mhz``
-     - 6.96
+     - 6.98
      - 7.48
    * - ``cm_loop pm_deg``
-     - 57.3
-     - 56.8
+     - 64.3
+     - 64.0
    * - ``cm_loop ugf_mhz``
-     - 5.57
-     - 6.03
+     - 5.72
+     - 6.21
 
 The wiring on ``s1p``, ``s1n`` and the outputs lowers the closed-loop
 bandwidth by 10% and the loop crossings by 7 to 8%. The schematic core was

@@ -15,12 +15,12 @@ array set size {
     M10    {pfet_01v8_lvt 24     12    10 0 0}
     M13    {pfet_01v8_lvt 100    1     10 1 1}
     M15    {nfet_01v8     37.75  1      8 1 1}
-    M8A    {pfet_01v8_lvt 100    1.5    6 1 0}
-    M8B    {pfet_01v8_lvt 100    1.5    6 0 0}
-    M9A    {pfet_01v8_lvt 100    1.5    6 0 1}
+    M8A    {pfet_01v8_lvt 83.75  1.25   6 1 0}
+    M8B    {pfet_01v8_lvt 83.75  1.25   6 0 0}
+    M9A    {pfet_01v8_lvt 83.75  1.25   6 0 1}
     M44    {pfet_01v8_lvt 100    0.5    4 0 0}
-    M11    {pfet_01v8_lvt 100    1.5    8 0 0}
-    M46    {pfet_01v8_lvt 75     1.5    4 0 0}
+    M11    {pfet_01v8_lvt 83.75  1.25   8 0 0}
+    M46    {pfet_01v8_lvt 62.5   1.25   4 0 0}
     M47    {pfet_01v8_lvt 50     0.5    2 0 0}
     M17    {nfet_01v8     26.667 4      6 1 1}
     stack  {nfet_03v3_nvt 16.8   0.9   11 0 0}
