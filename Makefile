@@ -4,9 +4,9 @@ CELLS   := ota_core feedback bias dac_ref trim_dac comp_preamp comp_latch
 NETLIST := build/netlist
 LOGIC   := build/logic
 
-.PHONY: all netlists logic test channel mismatch crossings optable clean
+.PHONY: all netlists logic flow test channel mismatch crossings optable plots trim_transfer datasheet records clean
 
-all: netlists logic layout
+all: netlists logic layout flow
 
 netlists: $(CELLS:%=$(NETLIST)/%.spice)
 
@@ -65,3 +65,41 @@ build/layout/ota_core.gds: layout/ota_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota_core.tcl </dev/null
 	test -s $@
+
+# TRIM LOGIC THROUGH ORFS
+# flow.tcl starts ORFS again from synthesis when flow/config.mk is newer than its results.
+FLOW_GDS := build/flow/results/sky130hd/trim_sar/base/6_final.gds
+
+flow: $(FLOW_GDS)
+
+$(FLOW_GDS): design/trim_sar.sv flow/config.mk flow/constraint.sdc flow/flow.tcl
+	tclsh flow/flow.tcl build
+
+# PLOTS
+# A missed row still leaves its plot data. A bench that left none stops its
+# gnuplot script.
+PLOTS_CORNERS := signoff sim signoff/tapvane.toml closed_loop --samples 0 -j 2 --out build/plots/corners
+PLOTS_TT := signoff sim signoff/tapvane.toml dm_loop cm_loop hd3 cm_shift channel --corner tt --samples 0 -j 2 --out build/plots/tt
+
+plots: all
+	$(PLOTS_CORNERS) || echo "plots: rows missed, see the run"
+	$(PLOTS_TT) || echo "plots: rows missed, see the run"
+	gnuplot -c scripts/plots/closed_loop.gp build/plots/corners doc/closed_loop.png
+	gnuplot -c scripts/plots/loop_gain.gp build/plots/tt doc/loop_gain.png
+	gnuplot -c scripts/plots/hd3.gp build/plots/tt doc/hd3_spectrum.png
+	gnuplot -c scripts/plots/cm_shift.gp build/plots/tt doc/cm_shift.png
+	gnuplot -c scripts/plots/calibration.gp build/plots/tt doc/calibration.png
+
+trim_transfer: build/records/trim_transfer.dat
+	gnuplot -c scripts/plots/trim_transfer.gp build/records/trim_transfer.dat doc/trim_transfer.png
+
+datasheet:
+	tclsh scripts/datasheet_tables.tcl signoff/tapvane.toml build/signoff/tapvane "signoff run signoff/tapvane.toml" > doc/datasheet_tables.rst.new
+	mv doc/datasheet_tables.rst.new doc/datasheet_tables.rst
+
+# MODEL RECORDS
+# The fit at the five corners runs first unless RECORDS_FIT names an earlier
+# fit run. The transistor figures come from the last signoff run.
+records: all
+	tclsh model/records.tcl $(if $(RECORDS_FIT),-reuse $(RECORDS_FIT))
+	$(MAKE) trim_transfer

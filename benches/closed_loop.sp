@@ -62,5 +62,11 @@ echo "bw_mhz = $&bw"
 echo "gain_pins = $&low_pins"
 echo "gain_src = $&low_source"
 echo "gain_err_pct = $&error_pct"
+
+* PLOT DATA
+let gain_db = db(gain_from_source)
+set wr_singlescale
+set wr_vecnames
+wrdata closed_loop.dat gain_db
 .endc
 .end

@@ -54,5 +54,10 @@ let worst = max(abs(shift_high), max(abs(shift_zero), abs(shift_low)))*1000
 let setpoint = shift_zero*1000
 echo "shift_mv = $&worst"
 echo "setpoint_mv = $&setpoint"
+
+* PLOT DATA
+set wr_singlescale
+set wr_vecnames
+wrdata cm_shift.dat vout shift
 .endc
 .end

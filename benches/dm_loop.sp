@@ -85,5 +85,10 @@ let pm_deg = 180 + crossing_phase
 let ugf_mhz = ugf/1e6
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
+
+* PLOT DATA
+set wr_singlescale
+set wr_vecnames
+wrdata dm_loop.dat tloop_db tloop_phase
 .endc
 .end

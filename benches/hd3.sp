@@ -72,5 +72,18 @@ if fundamental <= 0 or third <= 0
 end
 let hd3_dbc = db(third/fundamental)
 echo "hd3_dbc = $&hd3_dbc"
+
+* PLOT DATA
+* A second fourier call over the same period stores its table as
+* fourier21, so the judged figures above keep their four harmonics.
+set nfreqs=10
+fourier 1meg vout
+echo "harmonic dbc" > hd3.dat
+let harmonic = 1
+while harmonic < 10
+  let level = db(fourier21[1][harmonic]/fundamental)
+  echo "$&harmonic $&level" >> hd3.dat
+  let harmonic = harmonic + 1
+end
 .endc
 .end

@@ -51,8 +51,9 @@ proc report::values {path} {
 # table.md gives each row's words, limit and status, in the order of the
 # configuration. A row is matched to its words by position among the rows
 # that values.csv names, so both files must come from the same run. Rows that
-# were not measured are left out, since values.csv has nothing for them.
-proc report::descriptions {path} {
+# were not measured are left out unless asked for, since values.csv has
+# nothing for them.
+proc report::descriptions {path {unmeasured 0}} {
     set rows {}
     foreach line [read_lines $path] {
         set cells [lrange [split $line |] 1 end-1]
@@ -64,7 +65,7 @@ proc report::descriptions {path} {
             continue
         }
         # a row that no bench measured has no values to match
-        if {[lindex $cells 2] eq "" && [lindex $cells 7] eq "not measured"} {
+        if {!$unmeasured && [lindex $cells 2] eq "" && [lindex $cells 7] eq "not measured"} {
             continue
         }
         lappend rows [list [lindex $cells 0] [lindex $cells 1] [lindex $cells 7] [lindex $cells 2]]
@@ -91,8 +92,9 @@ proc report::statistics {numbers} {
     list $count $mean $sigma [tcl::mathfunc::min {*}$numbers] [tcl::mathfunc::max {*}$numbers]
 }
 
-# A limit as table.md writes it: "at most 15", "at least 3", or both.
-proc report::outside {value limit} {
+# A limit as table.md writes it: "at most 15", "at least 3", or both. An end
+# that is not given is the empty string.
+proc report::bounds {limit} {
     set low ""
     set high ""
     regexp {at least (-?[0-9.eE+-]+)} $limit -> low
@@ -100,7 +102,29 @@ proc report::outside {value limit} {
     if {$low eq "" && $high eq ""} {
         error "cannot read the limit '$limit'"
     }
+    list $low $high
+}
+
+proc report::outside {value limit} {
+    lassign [bounds $limit] low high
     expr {($low ne "" && $value < $low) || ($high ne "" && $value > $high)}
+}
+
+# table.md prints its worst to five digits
+proc report::same {value worst} {
+    expr {[string is double -strict $worst] && abs($value - $worst) <= 1e-3*max(abs($worst), 1e-9)}
+}
+
+# Corners in the order that values.csv first names them, samples left out
+proc report::corners {entries} {
+    set corners {}
+    foreach entry $entries {
+        set where [lindex $entry 1]
+        if {![sampled $where] && $where ni $corners} {
+            lappend corners $where
+        }
+    }
+    return $corners
 }
 
 # A sample ("tt sample 3") or a statistic of samples ("tt, sigma of 12 samples")
@@ -133,7 +157,7 @@ proc report::table {mode run} {
         set matched 0
         foreach entry [dict get $found $row] {
             set value [lindex $entry 2]
-            if {[string is double -strict $worst] && abs($value - $worst) <= 1e-3*max(abs($worst), 1e-9)} {
+            if {[same $value $worst]} {
                 set matched 1
             }
         }
@@ -144,13 +168,7 @@ proc report::table {mode run} {
 
     set lines {}
     if {$mode eq "corners"} {
-        set corners {}
-        foreach entry $entries {
-            set where [lindex $entry 1]
-            if {![sampled $where] && $where ni $corners} {
-                lappend corners $where
-            }
-        }
+        set corners [corners $entries]
         lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Row" "     - Limit"
         foreach corner $corners {
             lappend lines "     - $corner"

@@ -1,0 +1,258 @@
+Tapvane channel datasheet
+=========================
+
+Tapvane is one channel of the fully differential baseband amplifier that
+follows the mixer in the I and Q paths of a direct-conversion receiver on
+SKY130. A two-stage Miller OTA (``ota_core``) with a continuous-time two-pair
+CMFB is closed by res_high_po resistors, Rin of 1 kOhm and Rf of 10 kOhm, for
+a gain of 10 and at least 3 MHz of bandwidth. A 6-bit current DAC injects a
+trim current into the summing nodes. At start-up a successive-approximation
+search (``trim_sar``) sets its code from a StrongARM comparator at the
+output, so the mixer's DC offset is cancelled before it reaches the channel
+filter that follows.
+
+Block diagram
+-------------
+
+::
+
+    inp -Rs-[Rin]-+ sumn -> ota inp     ota outp -+- sensep, Rf to sump, load, preamp inp
+    inn -Rs-[Rin]-+ sump -> ota inn     ota outn -+- sensen, Rf to sumn, load, preamp inn
+                  |                                |
+    dac_ref -iu-> trim_dac: iop -> sump, ion -> sumn    comp_preamp -> comp_latch -> q
+                     ^ code[5:0], half                               (falls)       |
+                     +------------------------- trim_sar (rises) <-----------------+
+    iref -> bias -> ib_ota, ib_ref, ib_cmp
+
+Rs is the 50 Ohm of the mixer on each side. The latch decides on the falling
+edge of ``clk`` and the search registers each decision on the next rising
+edge.
+
+Pins
+----
+
+The analog channel is the subcircuit ``tapvane`` in ``design/tapvane.spice``.
+The trim logic sits beside it and drives its digital inputs.
+
+=========== ========= ==============================================================
+Pin         Direction Function
+=========== ========= ==============================================================
+vdd         supply    1.8 V supply
+vss         supply    ground
+inp, inn    in        differential input from the mixer, each through Rin to a summing node
+outp, outn  out       differential output at a gain of 10, common mode held at ``vcm``
+vcm         in        0.9 V reference for the CMFB and for the trim reference
+iref        in        10 uA bias reference, drawn out of the pin from a PMOS diode to ``vdd``
+clk         in        1 MHz clock, buffered to the latch, which decides on its falling edge
+d0 to d5    in        trim code, ``d5`` the top bit, high steers 2^k units to ``sump``
+half        in        half unit, high steers it to ``sumn`` and low to ``sump``
+en          in        preamplifier enable, low cuts the preamplifier tail
+q           out       comparator decision, high when ``outp`` is above ``outn``
+=========== ========= ==============================================================
+
+The trim logic's ports join the channel as follows.
+
+=================== =========================================
+``trim_sar`` port   Channel pin or source
+=================== =========================================
+clk                 the same 1 MHz clock as ``clk``
+rst_n               system reset, active low
+cmp                 ``q``
+code[5:0]           ``d5`` to ``d0``
+half                ``half``
+cmp_en              ``en``
+done                to the system, search finished
+=================== =========================================
+
+Operating conditions
+--------------------
+
+================================ ======================================
+Condition                        Value
+================================ ======================================
+Supply                           1.62 to 1.98 V, 1.8 V typical
+Temperature                      -20 to 85 C, 27 C typical
+Common-mode reference ``vcm``    0.9 V
+Bias reference ``iref``          10 uA
+Clock                            1 MHz, 50 % duty
+Source                           50 Ohm per side, split evenly about ``vcm``
+Load                             1 pF and 10 kOhm per side, to ``vcm``
+================================ ======================================
+
+Sign-off uses the five corners below, with the passives moving with the
+transistors.
+
+========= ======= ======= ====== =========
+Corner    Process Supply  Temp   Passives
+========= ======= ======= ====== =========
+tt        tt      1.8 V   27 C   typical
+ss_cold   ss      1.62 V  -20 C  high
+ss_hot    ss      1.62 V  85 C   high
+ff_cold   ff      1.98 V  -20 C  low
+ff_hot    ff      1.98 V  85 C   low
+========= ======= ======= ====== =========
+
+Electrical characteristics
+--------------------------
+
+The tables are written by ``scripts/datasheet_tables.tcl`` from the
+sign-off run named in them. In that run ``ota_core`` is simulated from its
+extracted layout with capacitance only (the run's extraction script sets
+``extract no resistance``), and every other leaf from its schematic netlist
+with estimated wire loads. Note that signoff labels every value of the run
+"schematic", so the Source column gives the real source of each row. The
+mismatch rows use 12 fixed seeds at tt.
+
+.. include:: datasheet_tables.rst
+
+Calibration
+-----------
+
+The supply, ``vcm`` and ``iref`` come up with ``rst_n`` held low. During
+reset the code is mid-scale (100000) with the half unit on, and the
+preamplifier is off. We count rising edges of ``clk`` from reset release,
+edge 1 being the first rising edge at which ``rst_n`` is already high.
+
+=========== ============================================================
+Edge        Action
+=========== ============================================================
+1 and 2     the release passes the two-flop synchroniser
+3           ``en`` rises and the preamplifier starts
+4 to 9      mid-code is held while the preamplifier settles
+10          bit 5 is decided and bit 4 set
+11 to 14    bits 4 to 1 are decided, each with the next bit set
+15          bit 0 is decided, the half unit is turned off, ``en`` falls
+            and ``done`` rises
+=========== ============================================================
+
+Each trial is set on one rising edge and decided on the next, with the
+latch firing on the falling edge between them, so the analog path has half
+a period (500 ns) to settle after every code change. A decision of 1 keeps
+the bit. After edge 15 the code is held until the next reset. An offset
+beyond the trim range ends at code 0 or 63, with ``done`` on edge 15 as
+usual. The Trim logic note gives the details in its sections Sequence and
+Reset release.
+
+``done`` rises on edge 15, 14 periods after edge 1, which is 14 to 15
+periods after reset release. A release close to edge 1 can leave the first
+synchroniser flop metastable, and the sequence then starts one period
+later. In the channel bench the clock rises at 0.5 us plus whole microseconds and reset
+is released at 3.0 us, which puts edge 1 at 3.5 us and edge 15 at 17.5 us.
+The ``channel`` run of ``make plots`` at tt gives ``done`` at 17.504 us and
+code 41 for +5.1 mV planted, with 5.105 mV before trim and 0.132 mV after.
+
+.. figure:: calibration.png
+
+   Start-up and calibration of the whole channel at tt with +5.1 mV planted
+   at the input, then a 250 kHz tone of 10 mV differential amplitude from
+   20 us (``channel`` in the ``build/plots/tt`` run, extracted core, other
+   blocks schematic).
+
+Trim range and step
+-------------------
+
+The DAC has 63 unit current sources and a half unit, all copies of Iu, which
+``dac_ref`` sets by forcing ``vcm`` across 36 Rin units. One code step moves
+two units from one summing node to the other, so the step at the input is
+2 Iu (Rin + Rs) and it tracks Rin over the corners. The specification asks
+for a 0.5 mV step and a range of +/-15.75 mV at the input. The ``dac_ref``
+bench of the sign-off run gives a step of 0.537 mV at tt with Rin taken as
+1 kOhm (schematic). The range is the ``trim_range`` row above, measured on
+the whole channel at its end codes.
+
+Area
+----
+
+Only ``ota_core`` is drawn so far. Its own run, ``signoff run
+signoff/ota_core.toml``, ends SIGNOFF PASS with an area of 47,826 um2. The
+other leaves have no layout yet, so the area of the channel is not known.
+
+.. image:: ota_core_layout.png
+
+Plots
+-----
+
+``make plots`` runs the benches below with no mismatch and draws each PNG
+with a gnuplot script in ``scripts/plots`` from the data file that its bench
+writes into its own run folder.
+
+::
+
+    signoff sim signoff/tapvane.toml closed_loop --samples 0 -j 2 --out build/plots/corners
+    signoff sim signoff/tapvane.toml dm_loop cm_loop hd3 cm_shift channel --corner tt --samples 0 -j 2 --out build/plots/tt
+
+Every figure comes from the extracted core with the other blocks on their
+schematics.
+
+.. figure:: closed_loop.png
+
+   Closed-loop gain from the mixer source at the five corners (``closed_loop``
+   in the ``build/plots/corners`` run). At tt the gain is 9.48 from the source
+   and 9.96 at the pins.
+
+.. figure:: loop_gain.png
+
+   Differential and common-mode loop gains at tt by double injection
+   (``dm_loop`` and ``cm_loop`` in the ``build/plots/tt`` run). The loop
+   phase is 0 deg at low frequency, so the margin is the distance of the
+   phase from -180 deg where the gain crosses 0 dB.
+
+.. figure:: hd3_spectrum.png
+
+   Output harmonics at 1 Vpp differential and 1 MHz, tt, from ``fourier``
+   over the last whole period (``hd3`` in the ``build/plots/tt`` run). The
+   even harmonics cancel in the matched halves, so their levels are
+   numerical.
+
+.. figure:: cm_shift.png
+
+   Output common mode against the differential output at tt, from a DC sweep
+   of the source (``cm_shift`` in the ``build/plots/tt`` run). The dashed
+   lines mark the 1 Vpp points where the row is judged.
+
+Real-number model
+-----------------
+
+``design/tapvane_rnm.sv`` models the channel for a chip simulation in
+Icarus, with ``real`` analog pins and the channel's digital pins, and the
+real ``trim_sar`` drives it. It closes a two-pole OTA with a zero around
+Rin, Rs and Rf, and carries the trim DAC's unit and half unit, the
+comparator's trip point and the latch on the falling edge, the input-referred
+offset, the output common mode and its shift, the output stage's compression
+and swing, and the supply current. The command bench ``model`` fits every
+parameter at each corner from block simulations on the extracted core and
+schematic leaves, measures the model's closed-loop bandwidth in Icarus and
+runs the transistors' ``closed_loop`` deck beside it. The Real-number model
+note gives the equations, the parameters and the fit. The model rows in the
+tables above (``model_cl_bw`` and ``model_bw``) come from that bench, and
+``logic_bench`` from the self-checking testbench in which ``trim_sar``
+calibrates the model.
+
+Records too long for sign-off use the model at each corner's fit: the trim
+transfer over every code, the calibration over planted offsets beyond the
+range, and a long output spectrum. ``make records`` runs them, and the
+table Model records holds the results.
+
+.. figure:: trim_transfer.png
+
+   Input-referred offset that each code cancels at tt, with the half unit
+   off, from the model's fit at tt (``make records``).
+
+Not met
+-------
+
+Every row of the specification is met in the sign-off run named in the
+tables. Three budgets of the architecture are missed while the rows that they
+serve are met, and they stand on the pending list with their best figures. Each had at least three recorded attempts, and each is
+out of reach in this architecture.
+
+=================== ============ ========= ==========================================
+Budget              Present      Budget    Best attempt with every row met
+=================== ============ ========= ==========================================
+Supply current, tt  SUPPLY_NOW   0.84 mA   0.996 mA, held by the gain-error row
+Set point, 1 sigma  2.90 mV      2 mV      2.47 mV, at a CM margin of 45.6 deg
+CMFB tail, ss_cold  0.237 V      0.25 V    0.278 V, only past the gm/ID limit of 4.5
+=================== ============ ========= ==========================================
+
+The note on the amplifier budgets records the attempts, all on the
+schematic.

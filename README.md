@@ -30,57 +30,68 @@ of the channel is simulated on its extraction.
 | `ota_core` | `design/ota_core.sch` | Two-stage Miller OTA with its two-pair CMFB, sense gates on their own ports, drawn by `layout/ota_core.tcl` |
 | `feedback` | `design/feedback.sch` | Rin one res_high_po unit, Rf ten in series |
 | `bias` | `design/bias.sch` | Mirror bank fed by the 10 uA reference |
-| `dac_ref` | `design/dac_ref.sch` | Forces `vcm` across 36 Rin units, mirrors the current down to Iu |
+| `dac_ref` | `design/dac_ref.sch` | Forces `vcm` across 36 Rin units, mirrors the current down to eight copies of Iu |
 | `trim_dac` | `design/trim_dac.sch` | 63 PMOS unit sources and a half unit, typed out by `scripts/trim_dac.tcl` |
 | `comp_preamp` | `design/comp_preamp.sch` | 5T OTA, tail cut when `en` is low |
 | `comp_latch` | `design/comp_latch.sch` | StrongARM latch on the falling edge with a set-reset output |
 | `tapvane` | `design/tapvane.spice` | The channel, hand-written SPICE joining the leaves and the kit's buffers |
-| `trim_sar` | `design/trim_sar.sv` | Trim search, with `design/trim_sar_cosim.sv` as its d_cosim wrapper |
+| `trim_sar` | `design/trim_sar.sv` | Trim search, with `design/trim_sar_cosim.sv` as its d_cosim wrapper, through OpenROAD by `flow/flow.tcl` |
+| `tapvane_rnm` | `design/tapvane_rnm.sv` | Real-number model of the channel for Icarus, fitted by `model/fit.tcl` |
 
-The design notes are in `doc/`: `amplifier.rst`, `trim.rst`, `trim_logic.rst`,
-`layout.rst`, `design_review.rst`, and one `NOTE-*.rst` for each design
-failure met so far. `corners.rst`, `mismatch.rst`, `crossings.rst` and
-`amplifier_op.rst` are tables written by scripts from the runs they name.
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The design notes in
+`doc/` are Amplifier, Trim reference, trim DAC and comparator, Trim logic,
+OTA core layout, Real-number model, Trim logic through OpenROAD and the
+design review, with one short note for each design failure met so far. The
+tables Results at the corners, Mismatch over 100 seeds, Crossings of the
+corner ranges, Model records, the amplifier's operating points and the
+datasheet's tables are written by scripts from the runs they name.
 
 ## Results
 
 Every figure below comes from one `signoff run signoff/tapvane.toml` on this
-machine (2026-12-25), with `ota_core` simulated from its extraction
-(capacitance only) and the other leaves on their schematic netlists with
-their estimated wire loads. The real-number model is not built yet. The
-worst case is taken over the five corners of the configuration (tt, ss_cold,
-ss_hot, ff_cold, ff_hot), or over 12 fixed mismatch seeds at tt where the row
-says so. `doc/corners.rst` has every row at every corner.
+machine (2026-12-25), which ends SIGNOFF PASS, with `ota_core` simulated from
+its extraction (capacitance only) and the other leaves on their schematic
+netlists with their estimated wire loads. The model rows come from the
+real-number model fitted at each corner, and the logic rows from Icarus and
+OpenROAD. The worst case is taken over the five corners of the configuration
+(tt, ss_cold, ss_hot, ff_cold, ff_hot), or over 12 fixed mismatch seeds at
+tt where the row says so. The table Results at the corners has every row at
+every corner.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Closed-loop bandwidth, gain of 10 | >= 3 MHz | 11.46 MHz | 8.80 MHz | ss_hot |
-| Differential-loop phase margin | >= 55 deg | 69.2 deg | 66.6 deg | ff_cold |
-| Common-mode-loop phase margin | >= 45 deg | 57.3 deg | 53.0 deg | ff_cold |
+| Closed-loop bandwidth, gain of 10 | >= 3 MHz | 11.52 MHz | 8.84 MHz | ss_hot |
+| Differential-loop phase margin | >= 55 deg | 69.1 deg | 66.5 deg | ff_cold |
+| Common-mode-loop phase margin | >= 45 deg | 64.3 deg | 60.5 deg | ff_cold |
 | Trim reference phase margin | >= 45 deg | 75.2 deg | 73.3 deg | ss_cold |
-| Trim range at the input, shorter end | >= 15.75 mV | 16.87 mV | 16.50 mV | ss_cold |
-| Offset after trim, 12 seeds | <= 1 mV | | 0.287 mV | tt seed 6 |
-| Offset before trim, sigma of 12 seeds | reported | 0.507 mV | | |
-| Whole channel, offset after start-up and trim | <= 1 mV | 0.150 mV | 0.254 mV | ff_cold |
-| Output CM shift at 1 Vpp | <= 15 mV | 1.12 mV | 3.05 mV | ss_hot |
-| Output CM shift at 1 Vpp, 12 seeds | <= 15 mV | | 4.20 mV | tt seed 8 |
-| HD3 at 1 Vpp and 1 MHz | <= -50 dBc | -74.1 dBc | -65.8 dBc | ss_hot |
-| Supply current, trim idle | <= 1.2 mA | 1.068 mA | | tt only |
-| Start-up from the supply ramp | <= 5 us | 0.96 us | 1.05 us | ss_hot |
-| Start-up, 12 seeds | <= 5 us | | 1.01 us | tt seed 5 |
-| Input noise at 1 MHz (stretch) | <= 15 nV/rtHz | 11.5 | 13.6 | ss_hot |
-| Gain error from the pins (stretch) | <= 0.5 % | 0.43 % | | tt only |
+| Trim range at the input, shorter end | >= 15.75 mV | 16.79 mV | 16.44 mV | ss_cold |
+| Offset after trim, 12 seeds | <= 1 mV | | 0.272 mV | tt seed 5 |
+| Offset before trim, sigma of 12 seeds | reported | 0.355 mV | | |
+| Whole channel, offset after start-up and trim | <= 1 mV | 0.132 mV | 0.231 mV | ff_cold |
+| Output CM shift at 1 Vpp | <= 15 mV | 0.75 mV | 3.43 mV | ss_hot |
+| Output CM shift at 1 Vpp, 12 seeds | <= 15 mV | | 7.06 mV | tt seed 12 |
+| HD3 at 1 Vpp and 1 MHz | <= -50 dBc | -74.2 dBc | -65.8 dBc | ss_hot |
+| Supply current, trim idle | <= 1.2 mA | 1.070 mA | | tt only |
+| Start-up from the supply ramp | <= 5 us | 0.97 us | 1.06 us | ss_hot |
+| Start-up, 12 seeds | <= 5 us | | 1.03 us | tt seed 12 |
+| Input noise at 1 MHz (stretch) | <= 15 nV/rtHz | 11.4 | 13.6 | ss_hot |
+| Gain error from the pins (stretch) | <= 0.5 % | 0.45 % | | tt only |
 | Tone gain over 10 Rin/(Rin + Rs) | 0.97 to 1.03 | 0.995 | 0.993 | ff_hot |
 | Search end against the nearest code, +5.1 mV and -5.1 mV | 0 codes | 0 and 0 | | tt only |
-| Residual after trim, +5.1 mV and -5.1 mV | <= 0.57 mV | 0.150 and 0.111 mV | | tt only |
-| Residual after trim, +15.5 mV and -15.5 mV | <= 1 mV | | 0.247 and 0.037 mV | ff_cold |
-| Top sense device VDS - VDSAT at the 1.15 V peak | >= 50 mV | 345 mV | 64.2 mV | ss_cold |
+| Residual after trim, +5.1 mV and -5.1 mV | <= 0.57 mV | 0.132 and 0.129 mV | | tt only |
+| Residual after trim, +15.5 mV and -15.5 mV | <= 1 mV | | 0.234 and 0.041 mV | ff_cold, ss_hot |
+| Top sense device VDS - VDSAT at the 1.15 V peak | >= 50 mV | 348 mV | 67.9 mV | ss_cold |
 | Comparator offset, 12 seeds | within +/-3 mV | | +1.58 mV | tt seed 9 |
 | Comparator offset, mean -/+ 3 sigma of 12 seeds | within +/-2.5 mV | | -1.91 to +2.31 mV | tt |
 | Comparator offset, mean of 12 seeds | within +/-0.5 mV | | +0.20 mV | tt |
-| Trim DAC DNL | <= 0.3 LSB | 0.018 LSB | 0.028 LSB | ss_cold |
-| Trim DAC DNL, 12 seeds | <= 0.3 LSB | | 0.212 LSB | tt seed 5 |
+| Trim DAC DNL | <= 0.3 LSB | 0.017 LSB | 0.031 LSB | ss_cold |
+| Trim DAC DNL, 12 seeds | <= 0.3 LSB | | 0.109 LSB | tt seed 5 |
+| Trim error left by the unit current settling | <= 0.027 mV | 0.0002 mV | 0.0013 mV | ss_hot |
+| Model's closed-loop bandwidth | >= 3 MHz | 11.31 MHz | 8.70 MHz | ss_hot |
+| Model against the transistors' bandwidth | <= 10 % | 1.8 % | 2.5 % | ff_hot |
+| Failed checks of the logic's bench around the model (Icarus) | 0 | 0 of 1563 | | |
 | Trim logic outputs unknown after reset (Icarus) | 0 | 0 | | |
+| Trim logic after OpenROAD: violations, setup and hold slack | 0, >= 0, >= 0 | 0, 98.4 ns, 0.199 ns | | slow and fast, 5 % derate |
 
 The loop margins are measured in their decks from the two injections with
 complex `let` and `meas ac`, and HD3 with `fourier` over the last whole
@@ -89,23 +100,31 @@ period. The channel benches start from a 1 us supply ramp. At tt with
 codes nearest to the untrimmed offset. The gain is 9.96 from the pins and
 9.48 from the mixer's 50 Ohm (`closed_loop` at tt, extracted core).
 
+The run's three planted faults are caught: the comparator's inputs swapped
+in the channel (`function_tt`), the OTA bias branch drawn at a quarter of
+its width (`model_cl_bw`, the model's bandwidth falls to 1.78 MHz at
+ss_hot) and the half unit left on after `done` (`logic_bench`, 411 failed
+checks).
+
 The drawn core has its own configuration, `signoff/ota_core.toml`, whose run
 ends SIGNOFF PASS: zero DRC errors in the KLayout deck and Magic's full
-rules, an LVS match, 49,494 um2, and an open-loop unity-gain frequency of
-98.5 MHz at worst (ff_hot) against the 45 MHz row, on the extraction. Its
+rules, an LVS match, 47,826 um2, and an open-loop unity-gain frequency of
+99.0 MHz at worst (ff_hot) against the 45 MHz row, on the extraction. Its
 planted layout fault (a drain strap of the input quad on the other side) is
 caught by LVS.
 
 `make mismatch` ran `channel`, `cm_shift`, `comparator` and `startup` at tt
 over 100 fixed seeds, and `make crossings` ran the block benches at six
-crossings of the corner ranges; their tables are `doc/mismatch.rst` and
-`doc/crossings.rst`, misses included.
+crossings of the corner ranges. Their tables are records, misses included.
+`make records` runs the model at each corner's fit for the whole trim
+transfer, the calibration of planted offsets across and beyond the range and
+a long output spectrum, and writes the table Model records, misses included.
 
-The rows that are not met because their part is not built yet (the
-real-number model, the logic's bench around it and the OpenROAD flow) are
-listed with their reasons in `signoff/pending`, with the parts of the
-specification that are still to come and the budgets of the architecture
-that are missed. The run therefore ends SIGNOFF OPEN.
+`signoff/pending` holds three budgets of the architecture that are missed
+while the rows they serve are met: the supply current (1.070 mA against
+0.84 mA), the spread of the CM set point over mismatch and the CMFB tail
+node at ss_cold. Each has at least three recorded attempts in the note on
+the amplifier budgets and stands with its best figure.
 
 ## Running it
 
@@ -113,9 +132,9 @@ On a fresh machine of this kind, the whole channel at tt runs with
 
     make channel
 
-which builds the netlists, the logic and the layout and prints the channel's figures
-(planted +5.1 mV, start-up, calibration and a 250 kHz tone). The tests run
-with
+which builds the netlists, the logic, the layout and the routed trim logic
+and prints the channel's figures (planted +5.1 mV, start-up, calibration and
+a 250 kHz tone). The tests run with
 
     make test
 
@@ -125,14 +144,24 @@ which runs the project's own tests (`tclsh tests/run.tcl`), prints
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
 ngspice 45 with its ivlng d_cosim library, xschem, Magic, Netgen, KLayout,
-Icarus Verilog, Yosys, and the sky130A PDK under `$PDK_ROOT`. The layout is
-built by `make layout`, and `klayout -zz -r layout/png.py` redraws
-`doc/ota_core_layout.png` (KLayout runs only Python and Ruby macros, so this
-one script is not Tcl). `make optable` rewrites the amplifier's
-operating-point table, and `make mismatch` and `make crossings` rewrite their
-records in `doc/`. `signoff` is the project's sign-off: its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failure is on the pending list.
+Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME`,
+gnuplot, and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's
+sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off.
+
+Other targets write records and documents, and are not run by CI:
+
+| Target | Writes |
+|---|---|
+| `make flow` | the routed trim logic under `build/flow` (also part of `make all`) |
+| `make records` | the table Model records and `doc/trim_transfer.png`, after a `signoff run` |
+| `make plots` | the datasheet's PNGs in `doc/`, from their benches |
+| `make datasheet` | the datasheet's tables, from the last `signoff run` of the channel |
+| `make optable` | the amplifier's operating-point table |
+| `make mismatch` | the table Mismatch over 100 seeds |
+| `make crossings` | the table Crossings of the corner ranges |
+
+`klayout -zz -r layout/png.py` redraws `doc/ota_core_layout.png` (KLayout runs
+only Python and Ruby macros, so this one script is not Tcl).
 
 ## Run times
 
