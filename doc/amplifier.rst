@@ -157,10 +157,10 @@ Crossing            Process  Supply    Temp     Passives
 ==================  =======  ========  =======  ==========
 
 Every block worked at every crossing, and the channel ended at code 41 with
-at most 0.21 mV left. Two rows that the specification holds at typical only
-were missed there: the supply current reached 1.216 mA at ``ff_rchigh_hot``
-against 1.2 mA, and the gain error (a stretch row) reached 0.594 % at
-``fast_hot_low``. Both rows are held at typical, where they are met, so
+at most 0.19 mV left. Two rows that the specification holds at typical only
+were missed there: the supply current reached 1.217 mA at ``ff_rchigh_hot``
+against 1.2 mA, and the gain error (a stretch row) reached 0.622 % at
+``fast_hot_low`` and 0.559 % at ``ff_rchigh_hot``. Both rows are held at typical, where they are met, so
 the crossing figures are recorded here and judged by no limit. The
 comparator's rows are over mismatch only, so its crossings are covered by
 the channel runs. The table is Crossings of the corner ranges.

@@ -249,7 +249,7 @@ out of reach in this architecture.
 =================== ============ ========= ==========================================
 Budget              Present      Budget    Best attempt with every row met
 =================== ============ ========= ==========================================
-Supply current, tt  SUPPLY_NOW   0.84 mA   0.996 mA, held by the gain-error row
+Supply current, tt  1.070 mA     0.84 mA   0.996 mA, held by the gain-error row
 Set point, 1 sigma  2.90 mV      2 mV      2.47 mV, at a CM margin of 45.6 deg
 CMFB tail, ss_cold  0.237 V      0.25 V    0.278 V, only past the gm/ID limit of 4.5
 =================== ============ ========= ==========================================

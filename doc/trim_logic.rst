@@ -167,3 +167,10 @@ Yosys and plain ngspice. It exits non-zero when any of them fails.
 
 Ties between the net trim and the target are not tested, because the latch
 decision is undefined there.
+
+Around the real-number model, ``benches/logic_tb.sv`` lets the logic calibrate
+the model of the channel for 109 planted offsets and three comparator
+offsets, and the command bench ``logic`` of the channel's configuration runs
+it with the reset test (rows ``logic_bench`` and ``logic_reset``). The note
+on the real-number model describes its checks. The logic's routed result is
+in the note on the trim logic through OpenROAD.

@@ -124,7 +124,11 @@ a long output spectrum, and writes the table Model records, misses included.
 while the rows they serve are met: the supply current (1.070 mA against
 0.84 mA), the spread of the CM set point over mismatch and the CMFB tail
 node at ss_cold. Each has at least three recorded attempts in the note on
-the amplifier budgets and stands with its best figure.
+the amplifier budgets and stands with its best figure. Two rows that the
+specification holds at typical only are missed at the crossings (the supply
+current, 1.217 mA at ff, 1.98 V, 85 C with the passives high, and the gain
+error, 0.622 % at ff, 1.62 V, 85 C with the passives low). The crossings
+table records them, and no limit judges them there.
 
 ## Running it
 
