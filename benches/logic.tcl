@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 
-# The reset test and the self-checking testbench around the real-number
-# model, both in Icarus.
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {![info exists env(SIGNOFF_DIR)]} {
     puts stderr "logic: SIGNOFF_DIR is not set"

@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 
-# Fits the real-number model to the blocks at this corner, measures its
-# closed-loop bandwidth in Icarus and compares it with the transistors'.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model fit.tcl]
 
@@ -13,8 +11,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set folder $env(SIGNOFF_DIR)
 
-# The bench deck with the corner's models and cells in place of its title
-# line, as signoff runs a deck.
+# The bench deck with the corner's models and cells after its title line,
+# as signoff runs a deck.
 proc deck {source target} {
     global env
     set handle [open $source]

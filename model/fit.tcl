@@ -1,5 +1,3 @@
-# Parameters of the real-number model from the block simulations.
-
 namespace eval fit {
     variable pi [expr {acos(-1)}]
 
