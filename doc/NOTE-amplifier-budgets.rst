@@ -381,3 +381,7 @@ the set point spreads by 2.90 mV (1 sigma) over the 12 seeds
 so the CM margin budget is met and leaves the pending list. The other three
 budgets stand there as out of reach, with the figures of the summary above
 and the set point at 2.90 mV.
+
+Over the 100 seeds of ``make mismatch`` on the extracted core, the largest
+CM shift at 1 Vpp is 11.9 mV against the 15 mV limit, where it was 8.18 mV
+with the longer mirror, and every other row of that run is met.

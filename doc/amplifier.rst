@@ -178,6 +178,9 @@ note on the amplifier budgets records at least three attempts on each.
 - The set point spreads by 2.90 mV (1 sigma) over the 12 seeds on the
   schematic, above the 2 mV budget. The CMFB gain is set by the sense pairs'
   gm/ID and the controlled current, and more mirror area costs CM margin.
+  The largest shift over 100 seeds on the extracted core is 11.9 mV against
+  the 15 mV limit (the table Mismatch over 100 seeds), up from 8.18 mV with
+  the longer mirror.
 - At the negative output peak the CMFB tail node falls to 0.24 V at ss_cold,
   below the 0.25 V budget, because the stack's overdrive for the linear range
   comes out of it. M18 keeps 0.13 V of VDS - VDSAT at ss_cold in the scratch
