@@ -169,11 +169,12 @@ only Python and Ruby macros, so this one script is not Tcl).
 
 ## Run times
 
-On this machine (8 cores, 23 GB), `.ci/run` on a clean clone took 12 min 14 s
-of wall time and 71.6 min of CPU time, nearly all of it in the two `signoff
-run`s, which run the benches in parallel. One `make channel` run took 72 s of
-wall time, of which the extraction and match of `ota_core` take about 40 s;
-the whole-channel transient itself (28 us at tt from a supply ramp, with the
-logic in d_cosim and the extracted core) took 33 s of CPU time, within the
-60 s budget of a run. `make mismatch` took 48 min of wall time on 7 cores and
-`make crossings` 5.5 min on 5.
+On this machine (8 cores, 23 GB), `.ci/run` on a clean clone took 11 min 19 s
+of wall time and 56.7 min of CPU time, nearly all of it in the two `signoff
+run`s, which run the benches in parallel, and about 80 s in the OpenROAD
+flow of `make all`. The whole-channel transient (28 us at tt from a supply
+ramp, with the logic in d_cosim and the extracted core) takes about 35 s of
+CPU time, within the 60 s budget of a run, and the `model` bench about 25 s
+at a corner. `make mismatch` took about 42 min of wall time on 7 cores,
+`make crossings` about 5 min on 5, and `make records` and `make plots`
+about 3 min each on 2.
