@@ -28,5 +28,5 @@ Fix
   live in the ``const`` plot and keep their values across the operating
   points.
 
-The whole bench now takes about 25 s of CPU time at a corner, most of it in
+The whole bench now takes 16 s of CPU time at tt, most of it in
 the two ngspice runs.

@@ -173,8 +173,8 @@ On this machine (8 cores, 23 GB), `.ci/run` on a clean clone took 11 min 19 s
 of wall time and 56.7 min of CPU time, nearly all of it in the two `signoff
 run`s, which run the benches in parallel, and about 80 s in the OpenROAD
 flow of `make all`. The whole-channel transient (28 us at tt from a supply
-ramp, with the logic in d_cosim and the extracted core) takes about 35 s of
-CPU time, within the 60 s budget of a run, and the `model` bench about 25 s
-at a corner. `make mismatch` took about 42 min of wall time on 7 cores,
+ramp, with the logic in d_cosim and the extracted core) took 23 s of CPU
+time at tt, within the 60 s budget of a run, and the `model` bench 16 s
+(both run again by hand from the folders of the final `signoff run`). `make mismatch` took about 42 min of wall time on 7 cores,
 `make crossings` about 5 min on 5, and `make records` and `make plots`
 about 3 min each on 2.
