@@ -25,7 +25,7 @@ proc scratch_file {name text} {
 
 proc case_runs {} {
     foreach kind {transfer calibration_low calibration_high spectrum} {
-        dict set runs $kind [records::parse [read_case $kind.log]]
+        dict set runs $kind [records::parse [read_case $kind.txt]]
     }
     return $runs
 }
@@ -78,7 +78,7 @@ test samples-garbled {a sample that is not a number fails} -body {
 
 # TESTBENCH LOGS
 test parse-transfer {the transfer log gives 128 rows and the gain} -body {
-    set parsed [records::parse [read_case transfer.log]]
+    set parsed [records::parse [read_case transfer.txt]]
     list [llength [dict get $parsed transfer]] [dict get $parsed figures gain]
 } -result {128 1.000000000e+01}
 
@@ -91,7 +91,7 @@ test parse-unknown {a line the testbench never prints fails} -body {
 } -returnCodes error -match glob -result {*cannot read line: FATAL*}
 
 test parse-unfinished {a log without its last line fails} -body {
-    records::parse [string map [list "finished = 1\n" ""] [read_case calibration_low.log]]
+    records::parse [string map [list "finished = 1\n" ""] [read_case calibration_low.txt]]
 } -returnCodes error -match glob -result {*did not finish*}
 
 test parse-gain {a log without a gain fails} -body {
@@ -112,7 +112,7 @@ test parameters-missing {a missing parameter file fails} -body {
 
 # TRIM TRANSFER
 test transfer-known {a 0.5 mV step with one code 0.05 mV high} -body {
-    set parsed [records::parse [read_case transfer.log]]
+    set parsed [records::parse [read_case transfer.txt]]
     set summary [records::transfer [dict get $parsed transfer] 10.0]
     list [near [dict get $summary step] 0.5e-3 1e-12] [near [dict get $summary low] -16.0e-3 1e-12] \
         [near [dict get $summary high] 15.5e-3 1e-12] [near [dict get $summary range] 15.5e-3 1e-12] \
@@ -121,30 +121,30 @@ test transfer-known {a 0.5 mV step with one code 0.05 mV high} -body {
 } -result {1 1 1 1 1 1 1}
 
 test transfer-sign {an output of the wrong sign fails rather than flipping the ends} -body {
-    set parsed [records::parse [read_case transfer.log]]
+    set parsed [records::parse [read_case transfer.txt]]
     records::transfer [dict get $parsed transfer] -10.0
 } -returnCodes error -match glob -result {*falls with the code*}
 
 test transfer-short {a transfer without code 63 fails} -body {
-    set parsed [records::parse [read_case transfer.log]]
+    set parsed [records::parse [read_case transfer.txt]]
     records::transfer [lrange [dict get $parsed transfer] 0 end-1] 10.0
 } -returnCodes error -match glob -result {*lacks codes with half 1*}
 
 test transfer-twice {a code given twice fails} -body {
-    set rows [dict get [records::parse [read_case transfer.log]] transfer]
+    set rows [dict get [records::parse [read_case transfer.txt]] transfer]
     records::transfer [lreplace $rows 5 5 [lindex $rows 4]] 10.0
 } -returnCodes error -match glob -result {*out of place*}
 
 test transfer-data {the plot data has a header and codes 0 to 63 in mV with the half unit off} -body {
-    set summary [records::transfer [dict get [records::parse [read_case transfer.log]] transfer] 10.0]
+    set summary [records::transfer [dict get [records::parse [read_case transfer.txt]] transfer] 10.0]
     set lines [split [records::transfer_data $summary] \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 41] [lindex $lines end]
 } -result {65 {code offset_mv} {0 -16.0000} {40 4.0500} {63 15.5000}}
 
 # CALIBRATION
 test calibration-known {the worst residual in range and every kind of miss} -body {
-    set rows [concat [dict get [records::parse [read_case calibration_low.log]] calibration] \
-        [dict get [records::parse [read_case calibration_high.log]] calibration]]
+    set rows [concat [dict get [records::parse [read_case calibration_low.txt]] calibration] \
+        [dict get [records::parse [read_case calibration_high.txt]] calibration]]
     set summary [records::calibration $rows 10.0 0.30e-3 15.75e-3]
     list [dict get $summary count] [dict get $summary inside] [dict get $summary finished] \
         [near [dict get $summary worst] 0.32e-3 1e-12] [near [dict get $summary worst_at] 3e-3 1e-12] \
@@ -153,15 +153,15 @@ test calibration-known {the worst residual in range and every kind of miss} -bod
 } -result {9 7 8 1 1 0 63 {{residual beyond the limit} {done never rose} {code below the previous offset's 46} {half unit left on}}}
 
 test calibration-order {rows in either order give the same worst and misses} -body {
-    set rows [concat [dict get [records::parse [read_case calibration_low.log]] calibration] \
-        [dict get [records::parse [read_case calibration_high.log]] calibration]]
+    set rows [concat [dict get [records::parse [read_case calibration_low.txt]] calibration] \
+        [dict get [records::parse [read_case calibration_high.txt]] calibration]]
     set forward [records::calibration $rows 10.0 0.30e-3 15.75e-3]
     set backward [records::calibration [lreverse $rows] 10.0 0.30e-3 15.75e-3]
     expr {$forward eq $backward}
 } -result 1
 
 test calibration-negative {a negative worst keeps its sign} -body {
-    set rows [dict get [records::parse [read_case calibration_low.log]] calibration]
+    set rows [dict get [records::parse [read_case calibration_low.txt]] calibration]
     lset rows 3 5 -3.4e-3
     set summary [records::calibration $rows 10.0 0.30e-3 15.75e-3]
     list [near [dict get $summary worst] -0.34e-3 1e-12] [near [dict get $summary worst_at] 0.1e-3 1e-12] \
