@@ -75,7 +75,7 @@ note -40 -140 "BIAS DIODE" 0.3
 for {set copy 1} {$copy <= $bias_units} {incr copy} {
     mos p MD_$copy [expr {($copy - 1)*300}] 0 pfet_01v8_lvt $unit_w $unit_l iu iu vdd vdd
 }
-note 60 -60 "same as a unit, so each unit copies Iu 1:1, lvt because a pfet_01v8 diode takes 1.25 V at ss_cold"
+note 60 -60 "eight units, each the same as a unit and fed Iu, so each unit copies Iu 1:1 and 8 Iu pulls iu down after the supply ramp; lvt because a pfet_01v8 diode takes 1.25 V at ss_cold"
 emit "C {sky130_fd_pr/cap_mim_m3_1.sym} [expr {$bias_units*300 + 100}] 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}"
 pin [expr {$bias_units*300 + 100}] -30 vdd
 pin [expr {$bias_units*300 + 100}] 30 iu
