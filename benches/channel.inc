@@ -1,7 +1,8 @@
 * CONDITIONS
 * The unit is the input-referred offset that one Iu cancels at the source,
 * Iu (Rin + Rs), at tt. A code step moves two units (about 0.54 mV in the dac_ref
-* bench). The unit only sets code_nearest.
+* bench). The unit only sets code_nearest, so code_error is judged at tt
+* only, where the unit was taken.
 .param unit=0.270m
 .param tone=10m ftone=250k
 .param rsource=50

@@ -38,7 +38,7 @@ proc simulate {name} {
     }
     set text [read $handle]
     close $handle
-    if {$failed || [regexp -line {^\s*(Error|ERROR|error:)} $text]} {
+    if {$failed || [fit::log_failed $text]} {
         puts stderr "model: ngspice failed on $name, see $log"
         exit 1
     }

@@ -57,7 +57,8 @@ Flip-flops                      21
 Die area                        4,900 um2
 =============================== ==========
 
-The worst setup path runs from ``cmp`` into ``code[3]``, and the worst hold
+The cell counts and the die area come from the flow's final metrics
+(``build/flow/logs``). The worst setup path runs from ``cmp`` into ``code[3]``, and the worst hold
 path is the synchroniser's second flop at the fast corner. A run from
 synthesis takes about 80 s on two cores, and the bench then reads in 3 s.
 

@@ -53,8 +53,9 @@ distortion at every frequency. At DC the output is
 less the loop's small gain error. The output common mode is
 ``vcm + VOCM_SETPOINT + VOCM_SHIFT (v_od/0.5 V)^2``. Each pole is stepped
 with an exact exponential update every ``STEP_NS``, the second from the
-first's new value. A ``STEP_NS`` of 0.1 ns holds the bandwidth within
-0.2 % of a 0.05 ns step at tt, and the calibration runs at 1 ns.
+first's new value. A ``STEP_NS`` of 0.1 ns held the bandwidth within 0.2 %
+of a 0.05 ns step (``model_bw_tb`` run by hand with the first tt fit), and
+the calibration runs at 1 ns.
 
 The latch samples ``v_od > VTRIP`` on the falling edge of ``clk`` while
 ``en`` is high and holds ``q`` until the next decision. The supply current is

@@ -118,7 +118,10 @@ settles by 5.3 us to 7.1 us over the corners. The ``iu_settling`` bench
 runs ``bias``, ``dac_ref`` and ``trim_dac`` from the supply ramp and prints
 the trim error, referred to the mixer, that the unit current still carries
 at each of the six decisions. The row ``iu_decision_error`` holds the worst
-to a tenth of half a step (0.027 mV), and it is 1.3 uV at ss_hot.
+to a tenth of half a step (0.027 mV), and it is 1.3 uV at ss_hot. At tt and
+ff_hot the bench reads 0.16 uV at both, because the current error it sees
+there is at the solver's resolution, so those two figures are a floor
+rather than a measurement.
 
 Comparator (comp_preamp, comp_latch)
 ------------------------------------

@@ -29,6 +29,13 @@ proc fit::require {figures names} {
     }
 }
 
+# FAILED RUN
+# ngspice goes on after an analysis that did not converge, and the vectors
+# then still belong to the analysis before, so such a log is refused.
+proc fit::log_failed {text} {
+    regexp -line -nocase {^\s*(error\b|error:)|simulation\(s\) aborted|doAnalyses:|Timestep too small} $text
+}
+
 # TABLE
 # Columns of numbers under a header line, as ngspice's wrdata writes them.
 proc fit::read_columns {path columns} {

@@ -148,6 +148,19 @@ test figures-last {the last value of a name counts and words are skipped} -body 
     fit::figures "a = 1\nb = word\na = 2.5\n"
 } -result {a 2.5}
 
+# FAILED RUN
+test log-clean {a log of notes and figures passes} -body {
+    fit::log_failed "Note: Starting dynamic gmin stepping\nrin_ohm = 999.8\n"
+} -result 0
+
+test log-aborted {an operating point that did not converge fails} -body {
+    fit::log_failed "doAnalyses: iteration limit reached\nop simulation(s) aborted\nrin_ohm = 999.8\n"
+} -result 1
+
+test log-error {an error line fails} -body {
+    list [fit::log_failed "Error: no such vector v(x)\n"] [fit::log_failed "error: a block has no current\n"]
+} -result {1 1}
+
 # MODEL IN ICARUS
 test model-one-pole {a one-pole loop closes at f1 (1 + A0 beta)} -body {
     set parameters [dict merge $loop {A0 1000.0 FU_HZ 1e8 FP2_HZ 1e13}]
