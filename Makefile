@@ -103,3 +103,14 @@ datasheet:
 records: all
 	tclsh model/records.tcl $(if $(RECORDS_FIT),-reuse $(RECORDS_FIT))
 	$(MAKE) trim_transfer
+
+# MODEL PARAMETER FILES
+# The five corners' include files of the model, collected into model/ from
+# the model bench of a run: the last signoff run unless MODEL_RUN names
+# another, with MODEL_COMMAND the command that made it.
+MODEL_RUN ?= build/signoff/tapvane
+MODEL_COMMAND ?= signoff run signoff/tapvane.toml
+
+.PHONY: model_files
+model_files:
+	tclsh model/corners.tcl $(MODEL_RUN) "$(MODEL_COMMAND)"

@@ -5,8 +5,9 @@
 * only, where the unit was taken.
 .param unit=0.270m
 .param tone=10m ftone=250k
-.param rsource=50
+.param gain=10
 .csparam tone={tone}
+.csparam nominal={gain}
 .csparam unit={unit}
 
 * TIMELINE
@@ -23,40 +24,20 @@
 .csparam tcorrelate_stop=28u
 .csparam tstop=28.05u
 
-.include $ROOT/design/tapvane.spice
-.include $ROOT/benches/trim_sar.inc
+.include $ROOT/benches/channel_setup.inc
 
-* SUPPLY AND REFERENCES
-* The supply and the references ramp up in 1 us and reset is held through
-* the ramp, so the trim reference and the DAC bias start from zero as on
-* the chip.
-vsupply vdd 0 pwl(0 0 1u {vdd})
-vground vss 0 0
-vreference vcm 0 pwl(0 0 1u 0.9)
-ireference iref 0 pwl(0 0 1u 10u)
+* GAIN PINS
+* g1 g0: 00 is a gain of 10, 01 is 20, 10 is 5.
+vpin0 pinsource0 0 {gain > 15 ? vdd : 0}
+vpin1 pinsource1 0 {gain < 7.5 ? vdd : 0}
+rpin0 pinsource0 g0 100
+rpin1 pinsource1 g1 100
 
 * MIXER
 * The planted offset is split between the sides, and the tone starts after
 * the search has finished.
 vmixerp mixerp 0 dc {0.9+offset/2} sin({0.9+offset/2} {tone/2} {ftone} {ttone} 0 0)
 vmixern mixern 0 dc {0.9-offset/2} sin({0.9-offset/2} {-tone/2} {ftone} {ttone} 0 0)
-rmixerp mixerp inp {rsource}
-rmixern mixern inn {rsource}
-
-* CLOCK AND RESET
-vclock clocksource 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-rclock clocksource clk 100
-vreset resetsource 0 pwl(0 0 3u 0 3.002u {vdd})
-rreset resetsource rst_n 100
-
-* CHANNEL
-xchannel vdd vss inp inn outp outn vcm iref clk d0 d1 d2 d3 d4 d5 half en q tapvane
-
-* LOADS
-cloadp outp vcm 1p
-cloadn outn vcm 1p
-rloadp outp vcm 10k
-rloadn outn vcm 10k
 
 * MEASUREMENT NODES
 bdifference difference 0 v = v(outp) - v(outn)
@@ -110,8 +91,8 @@ end
 * GAIN FROM THE TONE
 * The second period of the tone is correlated with its own sine, so a
 * residual DC offset drops out. The summing nodes are a virtual ground, so
-* the pins see Rin/(Rin + Rs) of the source, and the gain at the pins over 10
-* is the tone gain over 10 Rin/(Rin + Rs) with this corner's own Rin.
+* the pins see Rin/(Rin + Rs) of the source, and the gain at the pins over its
+* nominal is the tone gain over G Rin/(Rin + Rs) with this corner's own Rin.
 let correlation = -1
 meas tran correlation integ v(product) from=$&tcorrelate_start to=$&tcorrelate_stop
 let at_pins = -1
@@ -121,9 +102,9 @@ if at_pins <= 0
   quit 1
 end
 let gain = 2 * correlation / (tone * (tcorrelate_stop - tcorrelate_start))
-let gain_ratio = correlation / at_pins / 10
+let gain_ratio = correlation / at_pins / nominal
 if abs(gain_ratio - 1) > 0.03
-  echo "error: tone gain $&gain is not within 3% of 10 Rin/(Rin + Rs)"
+  echo "error: tone gain $&gain is not within 3% of $&nominal Rin/(Rin + Rs)"
   echo "gain = $&gain"
   echo "gain_ratio = $&gain_ratio"
   quit 1

@@ -1,14 +1,15 @@
 * Tapvane closed-loop gain and bandwidth from the mixer source
+.param gain=10
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.9
 Iref iref 0 10u
-Xbias vdd 0 iref ib_ota ib_ref ib_cmp bias
 
 * AMPLIFIER
-Xota vdd 0 sumn sump outp outn outp outn vcm ib_ota ota_core
-Xfb inp inn sump sumn outp outn feedback
+.include $ROOT/benches/amplifier.inc
+Vdrainp drainp outp 0
+Vdrainn drainn outn 0
 
 * MIXER SOURCE
 Vsp srcp vcm dc 0 ac 0.5
@@ -16,20 +17,12 @@ Vsn srcn vcm dc 0 ac -0.5
 Rsp srcp inp 50
 Rsn srcn inn 50
 
-* LOADS
-Cloadp outp vcm 1p
-Cloadn outn vcm 1p
-Rloadp outp vcm 10k
-Rloadn outn vcm 10k
-* The DAC outputs and the preamp inputs are present in the channel only, so
-* their capacitance is placed here. The preamp's is 0.21 pF at 1 MHz.
-Cdacp sump 0 40f
-Cdacn sumn 0 40f
-Cprep outp 0 210f
-Cpren outn 0 210f
-
 .control
 set num_threads=1
+if (gain <> 5) & (gain <> 10) & (gain <> 20)
+  echo "closed_loop: gain $&gain is not one of 5, 10 and 20"
+  quit 1
+end
 ac dec 40 1k 1g
 let vout = v(outp) - v(outn)
 let gain_from_source = mag(vout/(v(srcp) - v(srcn)))
@@ -50,18 +43,21 @@ if (low_source < 0) | (low_pins < 0) | (corner_hz < 0)
   quit 1
 end
 let bw = corner_hz/1e6
-let error_pct = abs(low_pins/10 - 1)*100
+let error_pct = abs(low_pins/gain - 1)*100
+let error_db = 20*log10(low_pins/gain)
 
 * A dead OTA still passes the input through the resistors at a small gain,
-* which would give a wide but meaningless bandwidth.
+* which would give a wide but meaningless bandwidth. A gain pin that did not
+* reach its switch gives another gain.
 if error_pct > 10
-  echo "closed_loop: gain at the pins is not within 10% of 10"
+  echo "closed_loop: gain at the pins is not within 10% of $&gain"
   quit 1
 end
 echo "bw_mhz = $&bw"
 echo "gain_pins = $&low_pins"
 echo "gain_src = $&low_source"
 echo "gain_err_pct = $&error_pct"
+echo "gain_err_db = $&error_db"
 
 * PLOT DATA
 let gain_db = db(gain_from_source)

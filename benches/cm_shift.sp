@@ -1,14 +1,15 @@
 * Tapvane output common-mode shift at 1 Vpp differential output
+.param gain=10
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.9
 Iref iref 0 10u
-Xbias vdd 0 iref ib_ota ib_ref ib_cmp bias
 
 * AMPLIFIER
-Xota vdd 0 sumn sump outp outn outp outn vcm ib_ota ota_core
-Xfb inp inn sump sumn outp outn feedback
+.include $ROOT/benches/amplifier.inc
+Vdrainp drainp outp 0
+Vdrainn drainn outn 0
 
 * MIXER SOURCE
 * The mixer is one differential source split evenly about vcm, with 50 Ohm per side.
@@ -16,22 +17,14 @@ Esp srcp vcm srcd 0 0.5
 Esn srcn vcm srcd 0 -0.5
 Rsp srcp inp 50
 Rsn srcn inn 50
-
-* LOADS
-Cloadp outp vcm 1p
-Cloadn outn vcm 1p
-Rloadp outp vcm 10k
-Rloadn outn vcm 10k
-* The DAC outputs and the preamp inputs are present in the channel only, so
-* their capacitance is placed here. The preamp's is 0.21 pF at 1 MHz.
-Cdacp sump 0 40f
-Cdacn sumn 0 40f
-Cprep outp 0 210f
-Cpren outn 0 210f
 Vsd srcd 0 dc 0
 
 .control
 set num_threads=1
+if (gain <> 5) & (gain <> 10) & (gain <> 20)
+  echo "cm_shift: gain $&gain is not one of 5, 10 and 20"
+  quit 1
+end
 dc Vsd -0.12 0.12 0.5m
 let vout = v(outp) - v(outn)
 let shift = (v(outp) + v(outn))/2 - 0.9

@@ -1,21 +1,21 @@
 * Tapvane differential-mode loop gain by double injection
+.param gain=10
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.9
 Iref iref 0 10u
-Xbias vdd 0 iref ib_ota ib_ref ib_cmp bias
 
 * AMPLIFIER
-Xota vdd 0 sumn sump dp dn xp xn vcm ib_ota ota_core
-Xfb inp inn sump sumn xp xn feedback
+.include $ROOT/benches/amplifier.inc
 
 * PROBES
-* Each side breaks between the stage-2 drain and the node that carries the sense gate, Rf and the loads.
-vp dp xp dc 0 ac 1
-ip 0 xp dc 0 ac 0
-vn dn xn dc 0 ac -1
-in 0 xn dc 0 ac 0
+* Each side breaks between the stage-2 drain and the node that carries the
+* sense gate, Rf and the loads.
+vp drainp outp dc 0 ac 1
+ip 0 outp dc 0 ac 0
+vn drainn outn dc 0 ac -1
+in 0 outn dc 0 ac 0
 
 * MIXER SOURCE
 Vsp srcp vcm dc 0
@@ -23,24 +23,16 @@ Vsn srcn vcm dc 0
 Rsp srcp inp 50
 Rsn srcn inn 50
 
-* LOADS
-Cloadp xp vcm 1p
-Cloadn xn vcm 1p
-Rloadp xp vcm 10k
-Rloadn xn vcm 10k
-* The DAC outputs and the preamp inputs are present in the channel only, so
-* their capacitance is placed here. The preamp's is 0.21 pF at 1 MHz.
-Cdacp sump 0 40f
-Cdacn sumn 0 40f
-Cprep xp 0 210f
-Cpren xn 0 210f
-
 .control
 set num_threads=1
+if (gain <> 5) & (gain <> 10) & (gain <> 20)
+  echo "dm_loop: gain $&gain is not one of 5, 10 and 20"
+  quit 1
+end
 
 * VOLTAGE INJECTION
 ac dec 40 1k 2g
-let vx1 = (v(xp) - v(xn))/2
+let vx1 = (v(outp) - v(outn))/2
 
 * CURRENT INJECTION
 alter vp ac = 0

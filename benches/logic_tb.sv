@@ -34,6 +34,7 @@ module logic_tb;
     logic       en [CHANNELS];
     logic       q [CHANNELS];
     logic       done [CHANNELS];
+    logic [1:0] gain_code [CHANNELS];
 
     tapvane_rnm #(.STEP_NS(STEP_NS)) fitted (
         .inp, .inn, .vcm, .outp(outp[0]), .outn(outn[0]), .idd(idd[0]), .clk,
@@ -45,10 +46,12 @@ module logic_tb;
         .inp, .inn, .vcm, .outp(outp[2]), .outn(outn[2]), .idd(idd[2]), .clk,
         .code(code[2]), .half(half[2]), .en(en[2]), .q(q[2]));
 
+    // The model has no gain input, so the pins stay at 00 (a gain of 10)
+    // and the gain register is only checked to hold that code.
     for (genvar index = 0; index < CHANNELS; index++) begin : search
         trim_sar logic_block (
-            .clk, .rst_n, .cmp(q[index]), .code(code[index]), .half(half[index]),
-            .cmp_en(en[index]), .done(done[index]));
+            .clk, .rst_n, .cmp(q[index]), .g(2'b00), .code(code[index]), .half(half[index]),
+            .cmp_en(en[index]), .done(done[index]), .gain(gain_code[index]));
     end
 
     // CLOCK
@@ -84,9 +87,9 @@ module logic_tb;
         if (!good) begin
             failures++;
             if (failures <= 20)
-                $display("FAIL %0.3f mV planted, comparator %0d: %s (code %0d half %b en %b done %b)",
+                $display("FAIL %0.3f mV planted, comparator %0d: %s (code %0d half %b en %b done %b gain %b)",
                          planted * 1e3, channel, what, code[channel], half[channel],
-                         en[channel], done[channel]);
+                         en[channel], done[channel], gain_code[channel]);
         end
     endtask
 
@@ -128,6 +131,7 @@ module logic_tb;
                 check(done[channel] === 1'b1, channel, "done not high");
                 check(half[channel] === 1'b0, channel, "half unit still on after done");
                 check(en[channel] === 1'b0, channel, "preamp still on after done");
+                check(gain_code[channel] === 2'b00, channel, "gain is not the pins' 00");
                 best = nearest(planted, trip[channel]);
                 check($abs(residual(planted, code[channel]) - trip[channel])
                           <= $abs(residual(planted, best) - trip[channel]) + 2.0 * half_error + 1e-9,

@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model fit.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
         puts stderr "model: $name is not set"
         exit 1
@@ -68,6 +68,16 @@ set handle [open [file join $folder fit_parameters.txt] w]
 dict for {name value} $parameters {
     puts $handle [format "%s %.7g" $name $value]
 }
+close $handle
+
+# A user's include file for this corner, which model/corners.tcl collects.
+set corner $env(SIGNOFF_CORNER)
+if {[catch {fit::parameter_file $parameters $corner} text]} {
+    puts stderr "model: $text"
+    exit 1
+}
+set handle [open [file join $folder tapvane_rnm_$corner.svh] w]
+puts -nonewline $handle $text
 close $handle
 
 # MODEL IN ICARUS

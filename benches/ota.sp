@@ -1,4 +1,4 @@
-* Tapvane OTA core open-loop unity-gain frequency with its loads
+* Tapvane OTA core gain-bandwidth on its one-pole slope with its loads
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -7,15 +7,22 @@ Vcm vcm 0 0.9
 Iib vdd ib 10u
 
 * AMPLIFIER
-Xota vdd 0 inp inn outp outn outp outn vcm ib ota_core
+* lowgain_n high: the core as compensated at gains of 10 and 20.
+Xota vdd 0 inp inn outp outn outp outn vcm ib vdd ota_core
 
 * DC LOOP
 * The inductors close the feedback at DC only, so the operating point is the
-* closed loop's, and the capacitors apply the test signal above a few Hz.
+* closed loop's. Above a few Hz the test signal reaches the core through the
+* summing nodes' own source impedance, (Rin + Rs) || Rf = 950 Ohm, and the
+* DAC outputs' 40 fF.
 Lp sumn inp 1e6
 Ln sump inn 1e6
-Cp srcp inp 1
-Cn srcn inn 1
+Cp srcp drivep 1
+Cn srcn driven 1
+Rdrivep drivep inp 950
+Rdriven driven inn 950
+Cdacp inp 0 40f
+Cdacn inn 0 40f
 Vsp srcp vcm dc 0 ac 0.5
 Vsn srcn vcm dc 0 ac -0.5
 
@@ -53,28 +60,49 @@ Rloadn outn vcm 10k
 .control
 set num_threads=1
 ac dec 40 10k 10g
-let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
+let gain = (v(outp) - v(outn))/(v(srcp) - v(srcn))
 let magnitude = mag(gain)
 
 * ngspice keeps the old value of a failed meas, so each result starts as a sentinel
 let low = -1
 let low_real = 0
+let at_half = -1
+let at_one = -1
+let at_two = -1
 let ugf_hz = -1
 meas ac low find magnitude at=10k
+meas ac at_half find magnitude at=500k
+meas ac at_one find magnitude at=1meg
+meas ac at_two find magnitude at=2meg
 let low_real = real(gain[0])
-if low > 1
-  meas ac ugf_hz when magnitude=1 fall=1
-end
 if (low < 10) | (low_real <= 0)
   echo "ota: open-loop gain at 10 kHz is $&low with real part $&low_real, not a positive gain above 10"
   quit 1
 end
-if ugf_hz < 0
-  echo "ota: the gain never falls through 1"
+if (at_half <= 0) | (at_one <= 0) | (at_two <= 0)
+  echo "ota: the gain about 1 MHz was not measured"
   quit 1
 end
-let gbw = ugf_hz/1e6
+
+* ONE-POLE SLOPE
+* |A| f is the gain-bandwidth only where the gain falls at 20 dB a decade, well
+* above the dominant pole and below the second pole and the Rz zero.
+let slope = 20*log10(at_two/at_half)/(2*log10(2))
+if (slope > -18) | (slope < -22) | (low < 10*at_one)
+  echo "ota: 1 MHz is not on the one-pole slope ($&slope dB a decade, $&low at 10 kHz against $&at_one at 1 MHz)"
+  quit 1
+end
+let gbw = at_one
+
+* The unity crossing is printed for reference only: past the slope Cc and Rz
+* flatten the gain, so it lies above the gain-bandwidth.
+meas ac ugf_hz when magnitude=1 fall=1
 echo "gbw_mhz = $&gbw"
+echo "slope_db_dec = $&slope"
 echo "gain_10k = $&low"
+if ugf_hz > 0
+  let ugf = ugf_hz/1e6
+  echo "ugf_mhz = $&ugf"
+end
 .endc
 .end

@@ -15,6 +15,7 @@ C {iopin.sym} -800 500 0 0 {name=p7 lab=sensep}
 C {iopin.sym} -800 600 0 0 {name=p8 lab=sensen}
 C {iopin.sym} -800 700 0 0 {name=p9 lab=vcm}
 C {iopin.sym} -800 800 0 0 {name=p10 lab=ib}
+C {iopin.sym} -800 900 0 0 {name=p11 lab=lowgain_n}
 T {STAGE 1 AND BIAS MIRRORS} -40 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=4 W=280 nf=1 ad=81.2 as=81.2 pd=560.58 ps=560.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1d lab=s1p}
@@ -446,3 +447,34 @@ C {lab_pin.sym} 1200 4570 0 0 {name=lr2a lab=zn}
 C {lab_pin.sym} 1200 4630 0 0 {name=lr2b lab=outn}
 C {lab_pin.sym} 1180 4600 0 0 {name=lr2c lab=vss}
 T {matches R1} 1260 4510 0 0 0.2 0.2 {}
+T {SWITCHED COMPENSATION} -40 4800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5000 0 0 {name=M49 L=0.35 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 4970 0 0 {name=l49s lab=s1p}
+C {lab_pin.sym} -20 5000 0 0 {name=l49g lab=lowgain_n}
+C {lab_pin.sym} 20 5030 0 0 {name=l49d lab=wp}
+C {lab_pin.sym} 20 5000 0 0 {name=l49b lab=vdd}
+T {switch of the 14 dB Cc, on when lowgain_n is low; W 30 for 0.2 kOhm at tt, 0.7 kOhm at ss_cold; pfet lvt because s1p sits a stage-2 VSG below vdd, so a gate at vss gives a large VSG and a gate at vdd a negative one} 60 4910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 5000 0 0 {name=M50 L=0.35 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 4970 0 0 {name=l50s lab=s1n}
+C {lab_pin.sym} 380 5000 0 0 {name=l50g lab=lowgain_n}
+C {lab_pin.sym} 420 5030 0 0 {name=l50d lab=wn}
+C {lab_pin.sym} 420 5000 0 0 {name=l50b lab=vdd}
+T {matches M49} 460 4910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 5000 0 0 {name=C3 model=cap_mim_m3_1 W=24.6 L=24.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 4970 0 0 {name=lc3a lab=wp}
+C {lab_pin.sym} 800 5030 0 0 {name=lc3b lab=z2p}
+T {1.23 pF (0.83 Cc) beside C1 at a gain of 5, where the noise gain falls to 5.76; 1.83 Cc keeps the crossover of a gain of 10} 860 4910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 5000 0 0 {name=C4 model=cap_mim_m3_1 W=24.6 L=24.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 4970 0 0 {name=lc4a lab=wn}
+C {lab_pin.sym} 1200 5030 0 0 {name=lc4b lab=z2n}
+T {matches C3} 1260 4910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1600 5000 0 0 {name=R3 L=3.135 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 4970 0 0 {name=lr3a lab=z2p}
+C {lab_pin.sym} 1600 5030 0 0 {name=lr3b lab=outp}
+C {lab_pin.sym} 1580 5000 0 0 {name=lr3c lab=vss}
+T {one 1 kOhm unit like R1; with the switch's 0.2 kOhm at tt it makes Rz Cc/C3 = 1.2 kOhm} 1660 4910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 5000 0 0 {name=R4 L=3.135 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 4970 0 0 {name=lr4a lab=z2n}
+C {lab_pin.sym} 2000 5030 0 0 {name=lr4b lab=outn}
+C {lab_pin.sym} 1980 5000 0 0 {name=lr4c lab=vss}
+T {matches R3} 2060 4910 0 0 0.2 0.2 {}

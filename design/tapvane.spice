@@ -1,15 +1,45 @@
 * Tapvane channel: the leaf cells joined with the architecture's polarity
 
-.subckt tapvane vdd vss inp inn outp outn vcm iref clk d0 d1 d2 d3 d4 d5 half en q
+* AMPLIFIER
+* The core's stage-2 drains are on drainp and drainn and its sense gates on
+* outp and outn, so the loop benches can open each loop between them. The
+* channel joins them.
+.subckt amplifier vdd vss inp inn sump sumn drainp drainn outp outn vcm ib g0 g1
+xfeedback vdd vss inp inn sump sumn outp outn tap5_n tap10_n tap20_n feedback
+xota vdd vss sumn sump drainp drainn outp outn vcm ib lowgain_n ota_core
+
+* GAIN SELECT
+* g1 g0: 00 is a gain of 10, 01 is 20, 10 and 11 are 5. The tap switches are
+* PMOS, so each tap's control is low when its tap is selected.
+xbufg0 g0 vss vss vdd vdd gain0 sky130_fd_sc_hd__buf_2
+xbufg1 g1 vss vss vdd vdd gain1 sky130_fd_sc_hd__buf_2
+xdecode5 gain1 vss vss vdd vdd tap5_n sky130_fd_sc_hd__inv_1
+xdecode10 gain1 gain0 vss vss vdd vdd tap10_n sky130_fd_sc_hd__or2_1
+xdecode20 gain1 gain0 vss vss vdd vdd tap20_n sky130_fd_sc_hd__or2b_1
+xdecodelow gain1 vss vss vdd vdd lowgain_n sky130_fd_sc_hd__inv_1
+
+* ESTIMATED WIRE LOADS
+* Routing between the leaves, estimated before layout. The tap controls run
+* along both strings and lowgain_n to both switched Miller capacitors.
+cwire_sump sump vss 15f
+cwire_sumn sumn vss 15f
+cwire_outp outp vss 30f
+cwire_outn outn vss 30f
+cwire_gain0 gain0 vss 5f
+cwire_gain1 gain1 vss 5f
+cwire_tap5 tap5_n vss 10f
+cwire_tap10 tap10_n vss 10f
+cwire_tap20 tap20_n vss 10f
+cwire_lowgain lowgain_n vss 10f
+.ends amplifier
+
+.subckt tapvane vdd vss inp inn outp outn vcm iref clk d0 d1 d2 d3 d4 d5 half en g0 g1 q
 
 * BIAS
 xbias vdd vss iref ib_ota ib_ref ib_cmp bias
 
 * AMPLIFIER
-* The sense gates join the outputs here, outside ota_core, so that the loop
-* benches can open each loop between a stage-2 drain and its sense gate.
-xfeedback inp inn sump sumn outp outn feedback
-xota vdd vss sumn sump outp outn outp outn vcm ib_ota ota_core
+xamplifier vdd vss inp inn sump sumn outp outn outp outn vcm ib_ota g0 g1 amplifier
 
 * TRIM
 xref vdd vss vcm ib_ref iu drive drive dac_ref
@@ -31,11 +61,8 @@ xbufen en vss vss vdd vdd enable sky130_fd_sc_hd__buf_2
 xbufclk clk vss vss vdd vdd clock sky130_fd_sc_hd__buf_2
 
 * ESTIMATED WIRE LOADS
-* Routing between the leaves, estimated before layout.
-cwire_sump sump vss 15f
-cwire_sumn sumn vss 15f
-cwire_outp outp vss 30f
-cwire_outn outn vss 30f
+* Routing between the leaves, estimated before layout. The amplifier's own
+* are in its subcircuit.
 cwire_code0 code0 vss 5f
 cwire_code1 code1 vss 5f
 cwire_code2 code2 vss 5f

@@ -2,8 +2,8 @@
 
 module tapvane_rnm #(
     // The defaults are the fit at tt on the extracted core (signoff sim of
-    // bench model at tt). A chip simulation at another corner takes that
-    // corner's fit_parameters.sv.
+    // bench model at tt). Another corner's fit is the macro in its
+    // model/tapvane_rnm_CORNER.svh.
     // SIMULATION
     parameter real STEP_NS = 0.1,              // integration step
 

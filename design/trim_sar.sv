@@ -4,11 +4,16 @@ module trim_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,     // latch output, 1 when outp > outn
+    input  logic [1:0] g,       // gain pins
     output logic [5:0] code,
     output logic       half,
     output logic       cmp_en,
-    output logic       done
+    output logic       done,
+    output logic [1:0] gain     // to the feedback switches
 );
+
+    timeunit 1ns;
+    timeprecision 1ps;
 
     localparam int SETTLE_CYCLES = 6;
 
@@ -25,6 +30,7 @@ module trim_sar (
     state_t     state;
     logic [2:0] count;
     logic [5:0] trial;  // one-hot, the bit under decision
+    logic [1:0] gain_held;
 
     // RESET SYNCHRONISER
     // Reset asserts at once but releases through two flops, so the state
@@ -78,5 +84,16 @@ module trim_sar (
     end
 
     assign cmp_en = state[1];
+
+    // GAIN REGISTER
+    // A search runs at one gain. The register takes the pins on every edge
+    // until the release has passed the synchroniser and again once done is
+    // high, and holds in between. Until then the output is the pins
+    // themselves, so the gain is known in reset before the clock runs.
+    always_ff @(posedge clk)
+        if (!running || done)
+            gain_held <= g;
+
+    assign gain = running ? gain_held : g;
 
 endmodule

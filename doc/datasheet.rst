@@ -238,6 +238,115 @@ table Model records holds the results.
    Input-referred offset that each code cancels at tt, with the half unit
    off, from the model's fit at tt (``make records``).
 
+Model
+-----
+
+``tapvane_rnm`` in ``design/tapvane_rnm.sv`` stands for one channel in a
+chip simulation in Icarus (``iverilog -g2012``). Its analog pins are
+``real`` voltages and currents, its digital pins are those of the channel,
+and ``trim_sar`` drives it as it drives the transistors. The model has no
+gain input yet, so it is the channel at a gain of 10, and the ``g`` pins of
+``trim_sar`` are tied to 00 beside it.
+
+=========== ========= ====== ================================================ ====================================================
+Port        Type      Unit   Meaning                                          Sign
+=========== ========= ====== ================================================ ====================================================
+inp, inn    real in   V      mixer output, open-circuit voltage behind        ``inp`` above ``inn`` raises ``outp - outn``
+                             ``R_SOURCE`` on each side
+vcm         real in   V      common-mode reference, 0.9 V                     the output common mode follows it
+outp, outn  real out  V      output, ``vcm`` plus and minus half the
+                             differential output
+idd         real out  A      supply current of the channel                    positive, drawn from ``vdd``
+clk         in               1 MHz clock, the latch decides on its falling
+                             edge
+code[5:0]   in               trim code, from ``trim_sar``                     a higher code lowers ``outp - outn``
+half        in               half unit, from ``trim_sar``                     high raises ``outp - outn`` by ``R_F IHALF``
+en          in               preamplifier enable, from ``cmp_en``             ``q`` holds while it is low
+q           out              latch decision, to ``cmp``                       high when ``outp - outn`` was above ``VTRIP``
+=========== ========= ====== ================================================ ====================================================
+
+At DC the differential output is
+
+    outp - outn = G (inp - inn + VOS) + R_F (IU (63 - 2 code) + IHALF (half ? 1 : -1))
+
+where G is R_F/(R_IN + R_SOURCE) less the loop's gain error, 9.48 at tt
+from the source. The offset that a code cancels at the source is the second
+term divided by G with its sign reversed, so a higher code cancels a more
+positive offset. One code step is 2 IU (R_IN + R_SOURCE) at the source. With
+the half unit off, as the search leaves it, code 0 cancels
+-(63 IU - IHALF)(R_IN + R_SOURCE) and code 63 cancels
++(63 IU + IHALF)(R_IN + R_SOURCE).
+
+==================== ===== ======================================================= =======================================
+Parameter            Unit  Meaning                                                 Sign
+==================== ===== ======================================================= =======================================
+STEP_NS              ns    integration step, 0.1 by default                        positive
+R_IN                 Ohm   input resistor, each side                               positive
+R_F                  Ohm   feedback resistor, each side                            positive
+R_SOURCE             Ohm   mixer output resistance, each side, 50 by default       positive
+A0                         forward gain at DC from the summing nodes' Thevenin     positive
+                           voltage
+FU_HZ                Hz    forward gain-bandwidth, A0 times the first pole         positive
+FP2_HZ               Hz    second pole of the forward path                         positive
+FZ_HZ                Hz    zero of the forward path                                negative for a right half-plane zero
+VOD_MAX              V     differential output swing limit                         positive, applied both ways
+K3                   1/V2  compression of the output stage, y - K3 y^3             positive compresses
+VOS                  V     offset at the source, added to ``inp - inn``            positive raises ``outp - outn``
+VOCM_SETPOINT        V     output common mode less ``vcm`` at zero output          negative below ``vcm``
+VOCM_SHIFT           V     rise of the output common mode at 1 Vpp differential    positive raises it
+IU                   A     one unit of the trim DAC                                positive
+IHALF                A     the half unit                                           positive
+VTRIP                V     differential output at which ``q`` flips                positive needs a higher output
+T_LATCH_NS           ns    latch delay after the falling edge                      positive
+IDD_BANK             A     bias bank reference branch                              positive
+IDD_AMPLIFIER        A     OTA and its bias branch                                 positive
+IDD_TRIM             A     trim reference and DAC                                  positive
+IDD_PREAMP           A     preamplifier while ``en`` is high                       positive
+==================== ===== ======================================================= =======================================
+
+The defaults are the fit at tt. A ``STEP_NS`` of 0.1 ns held the bandwidth
+within 0.2 % of a 0.05 ns step, and the logic's bench and the model records
+run calibrations and DC work at 1 ns.
+
+Corners
+~~~~~~~
+
+Each corner's fit is a file in ``model/`` that defines one macro of named
+parameters. It sets every fitted parameter and leaves ``STEP_NS``,
+``R_SOURCE`` and ``T_LATCH_NS`` to the instance, for example
+
+::
+
+    `include "tapvane_rnm_ss_hot.svh"
+
+    tapvane_rnm #(`TAPVANE_RNM_SS_HOT, .STEP_NS(1.0)) channel_i (
+        .inp(inp_i), .inn(inn_i), .vcm, .outp(outp_i), .outn(outn_i), .idd(idd_i),
+        .clk, .code(code_i), .half(half_i), .en(en_i), .q(q_i));
+
+compiled with ``-I model``. Every file has an include guard, so one
+testbench can hold channels at several corners. A parameter can be named
+only once in an instance, so a planted offset goes in through ``inp`` and
+``inn`` rather than ``VOS``.
+
+========= ============================ ======================= ========= =========== ==========
+Corner    File                         Macro                   Step (mV) Gain, DC    Bandwidth
+                                                                         from source (MHz)
+========= ============================ ======================= ========= =========== ==========
+tt        ``tapvane_rnm_tt.svh``       ``TAPVANE_RNM_TT``      0.537     9.483       11.31
+ss_cold   ``tapvane_rnm_ss_cold.svh``  ``TAPVANE_RNM_SS_COLD`` 0.526     9.531       11.37
+ss_hot    ``tapvane_rnm_ss_hot.svh``   ``TAPVANE_RNM_SS_HOT``  0.529     9.549       8.70
+ff_cold   ``tapvane_rnm_ff_cold.svh``  ``TAPVANE_RNM_FF_COLD`` 0.547     9.397       14.70
+ff_hot    ``tapvane_rnm_ff_hot.svh``   ``TAPVANE_RNM_FF_HOT``  0.547     9.409       11.15
+========= ============================ ======================= ========= =========== ==========
+
+The files come from the model bench's fit on the extracted ``ota_core`` with
+the other leaves on their schematics. The bench writes each one into its run
+folder, and ``model/corners.tcl`` collects the five into ``model/``. The
+first line of every file names its generator and the second the run. The
+step and gain above are computed from the files' parameters, and the
+bandwidth is the model's closed-loop bandwidth that the same run measured in
+Icarus.
+
 Not met
 -------
 

@@ -29,12 +29,18 @@ Port        Constraint
 =========== ==================================================================
 clk         1000 ns, propagated after the clock tree
 cmp         0 to 400 ns after the falling edge, the latch's decision window
+g           0 to 400 ns after the rising edge, from a register on ``clk``
 code, half  100 ns before the next rising edge, 5 fF load (a kit buffer)
 cmp_en      as ``code``
 done        as ``code``
+gain        as ``code``, with the path from ``g`` false
 rst_n       500 ns from the port, hold path false, because the release
             passes the two-flop synchroniser
 =========== ==================================================================
+
+The path from ``g`` straight to ``gain`` is used only in reset, while no
+search runs, so it is not timed. The register behind ``gain`` is timed from
+``g`` as any other input.
 
 Sign-off figures
 ----------------
@@ -50,17 +56,20 @@ parasitics. From ``signoff sim signoff/tapvane.toml logic flow``:
 Figure                          Result
 =============================== ==========
 Violations                      0
-Worst setup slack               98.36 ns
-Worst hold slack                0.199 ns
-Cells (logic, taps)             75, 30
-Flip-flops                      21
+Worst setup slack               98.39 ns
+Worst hold slack                0.210 ns
+Cells (logic, taps)             85, 30
+Flip-flops                      23
 Die area                        4,900 um2
 =============================== ==========
 
 The cell counts and the die area come from the flow's final metrics
 (``build/flow/logs``). The worst setup path runs from ``cmp`` into ``code[3]``, and the worst hold
-path is the synchroniser's second flop at the fast corner. A run from
-synthesis takes about 80 s on two cores, and the bench then reads in 3 s.
+path is the synchroniser's second flop at the fast corner. The gain
+register's hold paths from ``g`` keep 0.32 ns at the fast corner after the
+flow's hold repair. A run from synthesis took 69 s of wall time on two cores
+(``make flow`` after the gain register was added), and the bench then reads
+in a few seconds.
 
 Traps met
 ---------

@@ -68,27 +68,28 @@ Parameters and their fit
 ``benches/model.tcl`` runs ``benches/model_blocks.sp`` with the corner's
 models and cells (so ``ota_core`` from its extraction), fits the parameters
 with ``model/fit.tcl``, writes them as a module of defparams
-(``fit_parameters.sv``) and as a list (``fit_parameters.txt``) into its run
-folder, and runs the model's bandwidth testbench in Icarus. It then runs
+(``fit_parameters.sv``), as a list (``fit_parameters.txt``) and as a user's
+include file (``tapvane_rnm_CORNER.svh``) into its run folder, and runs the
+model's bandwidth testbench in Icarus. It then runs
 the ``closed_loop`` deck itself at the same corner and prints the model's
 bandwidth (``cl_bw_mhz``), the transistors' (``transistor_bw_mhz``) and
 their difference (``bw_err_pct``).
 
-============== ============ ================================================
-Parameter      tt default   Block simulation
-============== ============ ================================================
-R_IN, R_F      999.8, 9998  ``feedback`` with 0.1 V across each resistor
-A0, FU_HZ      2441, 74.8M  forward path, see below
+============== ============= ================================================================
+Parameter      tt default    Block simulation
+============== ============= ================================================================
+R_IN, R_F      999.8, 9998   ``feedback`` with 0.1 V across each resistor
+A0, FU_HZ      2441, 74.8M   forward path, see below
 FP2_HZ, FZ_HZ  27.7M, -58.4M forward path, least squares about the crossover
-K3             0.047 /V2    closed loop at 0.25 V and 0.5 V out
-VOD_MAX        1.753 V      closed loop driven far into the rails
-VOS            0            closed loop, source where the output is zero
-VOCM_SETPOINT  -0.75 mV     closed loop at zero output
-VOCM_SHIFT     0.34 mV      closed loop at +/-0.5 V out
-IU, IHALF      256, 124 nA  ``bias``, ``dac_ref`` and ``trim_dac`` at code 0, half high and low
-VTRIP          0            ``comp_preamp``, three points within 1 mV
-IDD_*          see file     one supply for each fixture, less the bias bank
-============== ============ ================================================
+K3             0.047 /V2     closed loop at 0.25 V and 0.5 V out
+VOD_MAX        1.753 V       closed loop driven far into the rails
+VOS            0             closed loop, source where the output is zero
+VOCM_SETPOINT  -0.75 mV      closed loop at zero output
+VOCM_SHIFT     0.34 mV       closed loop at +/-0.5 V out
+IU, IHALF      256, 124 nA   ``bias``, ``dac_ref`` and ``trim_dac`` at code 0, half high and low
+VTRIP          0             ``comp_preamp``, three points within 1 mV
+IDD_*          see file      one supply for each fixture, less the bias bank
+============== ============= ================================================================
 
 The forward path is measured with the core's own feedback cell on each
 side. At DC the input cell closes the channel's own loop through inductors,
@@ -103,7 +104,7 @@ of 74.8 MHz at tt, about half the 136 MHz of the ``ota`` bench, which drives
 the core's inputs from an ideal source. A model fitted to the core alone
 would put the closed-loop bandwidth far too high.
 
-A0 is read at 100 Hz and w1 where |A| falls 3 dB. With G = A (1 + s/w1)/A0,
+A0 is read at 100 Hz and w1 where the magnitude of A falls 3 dB. With G = A (1 + s/w1)/A0,
 the equation G (1 + s/w2) = 1 + s/wz is linear in 1/w2 and 1/wz, and is
 solved by least squares from beta FU/10 to 4 beta FU, the band around the
 loop's crossing. A zero beyond a hundred times the second pole is left out.
@@ -111,9 +112,30 @@ The DC gain terms come from operating points, because a DC sweep of the
 closed loop under the kit's compatibility mode needs gmin stepping at every
 point and takes minutes.
 
-The model's defaults are the fit at tt on the extracted core. A chip
-simulation at another corner takes that corner's ``fit_parameters.sv``,
-with the instance path changed to its own.
+Parameter files
+---------------
+
+The model's defaults are the fit at tt on the extracted core. For every
+corner, ``model/`` holds the fit as an include file that defines one macro
+of named parameters, used as ``tapvane_rnm #(`TAPVANE_RNM_SS_HOT) ...``, so
+no instance path is involved. The datasheet's section Model shows the use.
+``fit::parameter_file`` writes the file in the model bench, and
+``model/corners.tcl`` collects the five corners from the run folder of a
+``signoff run`` or ``signoff sim`` of that bench (``make model_files``, on
+the last ``signoff run`` unless ``MODEL_RUN`` names another folder). It
+reads each file back,
+fails when a corner is missing, a line cannot be read or the run holds no
+netlist of ``ota_core``, and adds a second line that names the run and its
+netlists. The files in ``model/`` come from
+``signoff sim signoff/tapvane.toml model -j 2`` on the extracted core, whose
+figures agree with the table below to the digits given.
+
+``tests/model.test`` compiles a generated file with the model in Icarus and
+reads every parameter back from the instance against the fitted values,
+compiles two corners' files into one testbench with an instance each,
+compiles the five committed files together, and checks that a value that
+is not a number, a corner that cannot name a macro, a broken line and a
+run folder without a corner or without a core netlist each fail.
 
 Agreement with the transistors
 ------------------------------
@@ -154,22 +176,26 @@ Logic testbench
 ---------------
 
 ``benches/logic_tb.sv`` lets the real ``trim_sar`` calibrate three copies of
-the model at tt, one with the fitted comparator and two with ``VTRIP`` at
+the model at tt, with the gain pins at 00 because the model has no gain
+input yet, one with the fitted comparator and two with ``VTRIP`` at
 +2.5 mV and -2.5 mV, the comparator's offset budget at its input. Planted
 offsets run from -20.1 mV to +20.1 mV at the mixer, 0.37 mV apart, so none
 sits on a step. After each search it checks that ``done`` is high and
 ``half`` and ``en`` are low, that the code is the one whose residual, less
 the comparator's offset referred to the input, is nearest to zero, and
 within +/-15.75 mV that the residual read from the output is within half a
-step plus that offset. The half unit moves each decision level from the
-midpoint between two codes by its own error, |IU - 2 IHALF| (Rin + Rs), which
+step plus that offset, and that ``gain`` is still 00. The half unit moves each decision level from the
+midpoint between two codes by its own error, ``abs(IU - 2 IHALF) (Rin + Rs)``, which
 is 8.0 uV at tt, and there the two residuals differ by twice that. A code
 one away from the nearest is therefore taken only where they differ by less
 than 16 uV. The first version of the bench allowed once the error, and after
 the DAC was resized it failed 3 of 1563 checks on planted offsets that sat
-within 8 uV of a decision level. The bench prints ``failures``
-(0 of 1563 checks in ``signoff run signoff/tapvane.toml``), and the planted
-fault that leaves the half unit on after ``done`` gives 411 in the same run.
+within 8 uV of a decision level. The bench prints ``failures``. With the
+gain register in ``trim_sar`` it gave 0 of 1890 checks in
+``signoff sim signoff/tapvane.toml logic flow``, and the planted fault that
+leaves the half unit on after ``done`` gave 411 on a patched copy of the
+tree through ``benches/logic.tcl``, as it did in the last
+``signoff run signoff/tapvane.toml`` before the gain register.
 The planted circuit fault, the OTA bias branch at a quarter of its width,
 takes the model's bandwidth to 1.78 MHz to 2.77 MHz over the corners, below
 the 3 MHz of ``model_cl_bw``.

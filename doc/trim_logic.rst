@@ -4,9 +4,11 @@ Trim logic
 The trim search is a small synchronous state machine in SystemVerilog
 (``trim_sar``). It sets the 6-bit code of the trim DAC at start-up from the
 sign of the channel output, one bit per clock cycle, most significant bit
-first. Every register is cleared at once by the active-low reset, and the
-release reaches the state machine through a two-flop synchroniser. In the
-channel bench the logic runs inside ngspice through ``d_cosim`` and Icarus.
+first. Every register of the search is cleared at once by the active-low
+reset, and the release reaches the state machine through a two-flop
+synchroniser. The same block registers the gain pins, so a search always
+runs at one gain. In the channel bench the logic runs inside ngspice through
+``d_cosim`` and Icarus.
 
 Ports
 -----
@@ -17,16 +19,18 @@ Port     Direction Function
 clk      in        1 MHz search clock, rising edge active
 rst_n    in        reset, active low, released through two flops
 cmp      in        latch output, 1 when ``outp > outn``
+g        in [1:0]  gain pins ``g1 g0``
 code     out [5:0] DAC code, bits ``d5`` to ``d0``
 half     out       half unit of the DAC, on during the search
 cmp_en   out       preamp enable (``en`` in the channel)
 done     out       search finished, code held
+gain     out [1:0] registered gain code, to the channel's ``g1 g0``
 ======== ========= =====================================================
 
-All outputs come straight from flip-flops, so the DAC and preamp inputs never
-see a decoding glitch. ``cmp_en`` is the top bit of the state register, high
-in the settling and search states only, so it cannot disagree with the
-state.
+The search outputs come straight from flip-flops, so the DAC and preamp
+inputs never see a decoding glitch. ``cmp_en`` is the top bit of the state
+register, high in the settling and search states only, so it cannot disagree
+with the state.
 
 Sequence
 --------
@@ -60,7 +64,8 @@ trial. This avoids the one-edge fault in finding 2 of the design review.
 
 At each decision ``cmp = 1`` means the trim is still too small and the bit is
 kept, and ``cmp = 0`` clears it. After edge 15 the state machine stays in its
-hold state and no output changes until the next reset. An offset beyond the
+hold state and no output of the search changes until the next reset (the
+gain register is described below). An offset beyond the
 trim range simply ends at code 0 or 63, with ``done`` raised on edge 15 as
 usual.
 
@@ -70,6 +75,43 @@ on the highest level at or below the target. With the half unit against the
 trim during the search and with it at ``done``, that level rises by half a
 step and the residual is centred within half a step. The DAC and the model
 must keep the same direction.
+
+Gain register
+-------------
+
+The gain code is passed to the analog as it stands on the pins and decoded
+there.
+
+======= ======
+g1 g0   Gain
+======= ======
+00      10
+01      20
+10      5
+11      5
+======= ======
+
+A code is found at one gain, and no trial may see a gain step, so the
+register changes only in reset or after ``done``.
+
+================================= ===========================================
+Interval                          ``gain``
+================================= ===========================================
+reset, up to edge 2               the pins, with no clock needed
+edge 2 to edge 15                 held at the pins' code of edge 2
+from edge 16, the first edge      the pins' code of the last rising edge
+after ``done``
+================================= ===========================================
+
+Until the release has passed the synchroniser the output is the pins
+themselves, through a multiplexer, so the gain is known in reset before the
+clock runs and the first search runs at the pins' gain. The register loads
+the pins on every edge of that interval, so the switch to the register at
+edge 2 does not move the code. A change during the search therefore waits
+for the first edge after ``done``, and a change after ``done`` appears on the
+next rising edge. The pins must change in reset or from a register on
+``clk``, because the register samples them on the rising edge without a
+synchroniser.
 
 Reset release
 -------------
@@ -114,19 +156,23 @@ Co-simulation
 the wrapper ``trim_sar_cosim`` gathers the ports into two vectors. Both arrays
 are listed in the instance from the top bit down.
 
-====== ====== ======================================
+====== ====== ==================================================
 Vector Width  Bits, top first
-====== ====== ======================================
-in     3      ``cmp rst_n clk``
-out    9      ``done cmp_en half d5 d4 d3 d2 d1 d0``
-====== ====== ======================================
+====== ====== ==================================================
+in     5      ``g1 g0 cmp rst_n clk``
+out    11     ``gain1 gain0 done cmp_en half d5 d4 d3 d2 d1 d0``
+====== ====== ==================================================
 
 The wrapper carries ``timescale 1ns/1ps``, which Icarus needs under
-``ivlng``. Verilog time then follows ngspice time. The channel bench includes
+``ivlng``, and ``trim_sar`` declares its own ``timeunit`` and
+``timeprecision``, so a testbench with another default timescale compiles it
+the same. Verilog time then follows ngspice time. The channel bench includes
 the bridges and the ``d_cosim`` instance from one file, which loads
 ``build/logic/trim_sar.vvp`` (``make logic``) through ``$ROOT`` and needs
-``.param vdd``. Its analog nodes are ``clk``, ``rst_n`` and ``q`` in, and
-``d0`` to ``d5``, ``half``, ``en`` and ``done`` out.
+``.param vdd``. Its analog nodes are ``clk``, ``rst_n``, ``q``, ``g0`` and
+``g1`` in, and ``d0`` to ``d5``, ``half``, ``en``, ``done``, ``gain0`` and
+``gain1`` out. The deck drives the pins ``g0 g1`` and wires ``gain0 gain1``
+to the channel's ``g0 g1``.
 
 Verification
 ------------
@@ -134,7 +180,7 @@ Verification
 ``tests/logic/run.tcl`` builds the logic and runs these checks in Icarus,
 Yosys and plain ngspice. It exits non-zero when any of them fails.
 
-* The self-checking testbench runs 122 searches against a comparator model.
+* The self-checking testbench runs 126 searches against a comparator model.
   The model fires on the falling edge and answers 1 when the net trim is below
   the target, with the net trim in quarter steps taken as ``2 code - 63.5``
   with the half unit on and ``2 code - 62.5`` with it off. The targets lie
@@ -147,23 +193,33 @@ Yosys and plain ngspice. It exits non-zero when any of them fails.
   residual with the half unit off must be within one quarter step. One
   search is reset at edge 12, and the outputs must return to their reset
   values at once.
+* Every search checks ``gain`` on every edge and in reset. Four searches
+  change the pins in reset, 300 ns after edge 12 and 300 ns after edge 18.
+  The code set in reset must reach ``gain`` at once and hold through edge 15,
+  the change during the search must appear on edge 16 and no earlier, and
+  the change after ``done`` must wait for edge 19. One of them is reset at
+  edge 14, after which ``gain`` must take the waiting code at once.
 * The same testbench releases the reset at twelve phases of the clock, from
   700 ns before a rising edge to 300 ns after it, among them 1 ns, 0.5 ns,
   0.1 ns and 1 ps on either side of the edge, with the targets of codes 41
   and 22. Icarus models no metastability, so these cases check the edge
   count and the outputs, not how the synchroniser resolves.
-* The reset test holds ``rst_n`` low with the comparator unknown, clocks the
-  logic, and counts every output bit that is x or z (``reset_unknowns``) and
-  every output that differs from its reset value.
+* The reset test holds ``rst_n`` low with the comparator unknown, changes
+  the gain pins with and without a clock, and counts every output bit that
+  is x or z, ``gain`` included (``reset_unknowns``), and every output that
+  differs from its reset value, which for ``gain`` is the pins' code.
 * A deliberate test case runs the same testbench with a comparator that
   answers one period late. It must report failures, and the script counts
   that as a pass of the planted case.
-* Yosys synthesises ``trim_sar`` from the RTL alone (52 generic cells,
-  21 of them flip-flops).
+* Yosys synthesises ``trim_sar`` from the RTL alone (57 generic cells,
+  23 of them flip-flops).
 * ``tests/logic/cosim_smoke.sp`` runs the compiled wrapper through
   ``d_cosim`` against a behavioural channel made of B sources and XSPICE
   gates, with an offset of -9 quarter steps. It must end at code 27 with
-  ``done`` rising at 17.5 us and the half unit off.
+  ``done`` rising at 17.5 us and the half unit off. ``g0`` is high from the
+  start and ``g1`` rises at 10.2 us, so ``gain0`` must be high in reset and
+  ``gain1`` low at 17.6 us and high at 19 us, which checks the order of both
+  vectors through the bridges.
 
 Ties between the net trim and the target are not tested, because the latch
 decision is undefined there.
@@ -171,6 +227,8 @@ decision is undefined there.
 Around the real-number model, ``benches/logic_tb.sv`` lets the logic calibrate
 the model of the channel for 109 planted offsets and three comparator
 offsets, and the command bench ``logic`` of the channel's configuration runs
-it with the reset test (rows ``logic_bench`` and ``logic_reset``). The note
+it with the reset test (rows ``logic_bench`` and ``logic_reset``). The model
+has no gain input yet, so that bench holds the pins at 00 and checks only
+that ``gain`` stays 00. The note
 on the real-number model describes its checks. The logic's routed result is
 in the note on the trim logic through OpenROAD.

@@ -1,6 +1,6 @@
 current_design trim_sar
 
-set data_outputs [get_ports {code[*] half cmp_en done}]
+set data_outputs [get_ports {code[*] half cmp_en done gain[*]}]
 
 # CLOCK
 # The period stays a literal because ORFS reads it from this line for ABC.
@@ -16,7 +16,14 @@ set_load 0.005 [all_outputs] ;# buf_2 input and a short wire
 set_input_delay -clock clk -clock_fall -max 400 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports cmp]
 
-# DAC AND PREAMP
+# GAIN PINS
+# The pins come from a register on clk, or change in reset. In reset they
+# pass straight to gain while no search runs, so that path is not timed.
+set_input_delay -clock clk -max 400 [get_ports {g[*]}]
+set_input_delay -clock clk -min 0 [get_ports {g[*]}]
+set_false_path -from [get_ports {g[*]}] -to [get_ports {gain[*]}]
+
+# DAC, PREAMP AND GAIN SWITCHES
 set_output_delay -clock clk -max 100 $data_outputs
 set_output_delay -clock clk -min 0 $data_outputs
 

@@ -41,8 +41,10 @@ module records_tb;
 
     tapvane_rnm dut (.*);
 
+    // The model has no gain input, so the gain pins stay at 00 (a gain of 10).
     trim_sar search (
-        .clk, .rst_n, .cmp(q), .code(search_code), .half(search_half), .cmp_en(search_en), .done);
+        .clk, .rst_n, .cmp(q), .g(2'b00), .code(search_code), .half(search_half), .cmp_en(search_en),
+        .done, .gain());
 
     // CLOCK
     always #(PERIOD / 2) clk = ~clk;

@@ -2,8 +2,8 @@
 # Netlists one leaf schematic as a subcircuit and checks its port order.
 
 set ports {
-    ota_core    {vdd vss inp inn outp outn sensep sensen vcm ib}
-    feedback    {inp inn sump sumn outp outn}
+    ota_core    {vdd vss inp inn outp outn sensep sensen vcm ib lowgain_n}
+    feedback    {vdd vss inp inn sump sumn outp outn tap5_n tap10_n tap20_n}
     bias        {vdd vss iref ib_ota ib_ref ib_cmp}
     dac_ref     {vdd vss vcm ib iu drive gate}
     trim_dac    {vdd vss iu d0 d1 d2 d3 d4 d5 half iop ion}

@@ -183,5 +183,161 @@ test model-swapped {the poles swapped give another bandwidth} -body {
     list [near $measured $expected 0.01] [expr {$measured < 3e6}]
 } -result {1 1}
 
+# INCLUDE FILES
+# A testbench that includes the files and prints every parameter of one
+# instance a corner, as "corner NAME = value".
+proc include_values {name files} {
+    global root scratch
+    set lines {}
+    foreach {corner path} $files {
+        lappend lines "`include \"$path\""
+    }
+    lappend lines "module include_tb;"
+    set prints {}
+    foreach {corner path} $files {
+        set names [dict keys [fit::read_parameter_file [fit_text $path] $corner]]
+        lappend lines "    real inp_$corner = 0.9, inn_$corner = 0.9, vcm_$corner = 0.9;" \
+            "    real outp_$corner, outn_$corner, idd_$corner;" \
+            "    logic q_$corner;" \
+            "    tapvane_rnm #(`TAPVANE_RNM_[string toupper $corner], .STEP_NS(1.0)) channel_$corner (" \
+            "        .inp(inp_$corner), .inn(inn_$corner), .vcm(vcm_$corner), .outp(outp_$corner)," \
+            "        .outn(outn_$corner), .idd(idd_$corner), .clk(1'b0), .code(6'd32), .half(1'b1)," \
+            "        .en(1'b0), .q(q_$corner));"
+        foreach parameter [concat $names STEP_NS] {
+            lappend prints "        \$display(\"$corner $parameter = %.9g\", channel_$corner.$parameter);"
+        }
+    }
+    lappend lines "    initial begin" {*}$prints "        \$finish;" "    end" "endmodule"
+    set bench [file join $scratch $name.sv]
+    set handle [open $bench w]
+    puts $handle [join $lines \n]
+    close $handle
+    set image [file join $scratch $name.vvp]
+    exec iverilog -g2012 -o $image $bench [file join $root design tapvane_rnm.sv] 2>@1
+    set values {}
+    foreach {- corner parameter value} [regexp -all -inline -line {^(\w+) (\w+) = (\S+)$} [exec vvp -n $image]] {
+        dict set values $corner $parameter $value
+    }
+    return $values
+}
+
+proc fit_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc include_file {corner parameters} {
+    set path [file join $::scratch tapvane_rnm_$corner.svh]
+    set handle [open $path w]
+    puts -nonewline $handle [fit::parameter_file $parameters $corner]
+    close $handle
+    return $path
+}
+
+proc same_values {printed expected} {
+    set wrong {}
+    dict for {name value} $expected {
+        if {![dict exists $printed $name] || abs([dict get $printed $name] - $value) > 1e-6 * abs($value)} {
+            lappend wrong $name
+        }
+    }
+    return $wrong
+}
+
+set forward {a0 2100.0 fu_hz 7e7 fp2_hz 2.8e7 fz_hz -5.8e7}
+
+test include-known {a generated file gives the instance the fitted values} -body {
+    set parameters [fit::parameters $figures $forward]
+    set printed [dict get [include_values known [list ss_hot [include_file ss_hot $parameters]]] ss_hot]
+    list [same_values $printed $parameters] [dict get $printed IU] [dict get $printed VOS] \
+        [dict get $printed FZ_HZ] [dict get $printed STEP_NS]
+} -result {{} 2.5e-07 -0.0002 -58000000 1}
+
+test include-two-corners {two corners' files in one testbench keep their own values} -body {
+    set slow [fit::parameters [dict replace $figures rin_ohm 1150 unit_a 2.2e-7] $forward]
+    set fast [fit::parameters [dict replace $figures rin_ohm 870 unit_a 2.9e-7] $forward]
+    set values [include_values two [list ss_hot [include_file ss_hot $slow] ff_cold [include_file ff_cold $fast]]]
+    list [same_values [dict get $values ss_hot] $slow] [same_values [dict get $values ff_cold] $fast] \
+        [dict get $values ss_hot R_IN] [dict get $values ff_cold R_IN]
+} -result {{} {} 1150 870}
+
+test include-garbled {a fitted value that is no number fails} -body {
+    fit::parameter_file [dict replace [fit::parameters $figures $forward] IU nan?] tt
+} -returnCodes error -match glob -result {*cannot write IU = nan?*}
+
+test include-corner-name {a corner that cannot name a macro fails} -body {
+    fit::parameter_file [fit::parameters $figures $forward] ss-hot
+} -returnCodes error -match glob -result {*no macro can be named*}
+
+test include-read-garbled {a file with a broken override fails to read back} -body {
+    set text [fit::parameter_file [fit::parameters $figures $forward] tt]
+    fit::read_parameter_file [string map {".IU(2.5e-07)" ".IU(2.5e-07"} $text] tt
+} -returnCodes error -match glob -result {*cannot read the line:     .IU(2.5e-07, \\}
+
+test include-read-corner {a file of another corner fails to read back} -body {
+    fit::read_parameter_file [fit::parameter_file [fit::parameters $figures $forward] tt] ff_hot
+} -returnCodes error -match glob -result {*not that of the model bench at ff_hot}
+
+# COLLECTED FILES
+source [file join $root model corners.tcl]
+
+# A run folder with one include file a corner and the given core netlist.
+proc model_run {name netlist {skip {}}} {
+    global scratch figures forward
+    set run [file join $scratch $name]
+    file mkdir [file join $run netlists]
+    set handle [open [file join $run netlists $netlist] w]
+    puts $handle "* ota_core, extracted by Magic"
+    close $handle
+    foreach corner $corners::corners {
+        if {$corner eq $skip} continue
+        set folder [file join $run spec model $corner]
+        file mkdir $folder
+        set handle [open [file join $folder tapvane_rnm_$corner.svh] w]
+        puts -nonewline $handle [fit::parameter_file [fit::parameters $figures $forward] $corner]
+        close $handle
+    }
+    return $run
+}
+
+test collect-known {every corner is collected with the run named on its second line} -body {
+    set files [corners::collect [model_run whole ota_core.spice] "signoff run x"]
+    set second [lindex [split [dict get $files ss_cold] \n] 1]
+    list [dict keys $files] $second [dict get [fit::read_parameter_file [dict get $files ss_cold] ss_cold] IU]
+} -result {{tt ss_cold ss_hot ff_cold ff_hot} {// Collected by model/corners.tcl from signoff run x (extracted ota_core, other leaves schematic).} 2.5e-07}
+
+test collect-missing {a run without one corner's file fails} -body {
+    corners::collect [model_run short ota_core.spice ff_hot] "signoff run x"
+} -returnCodes error -match glob -result {*no include file for ff_hot*}
+
+test collect-garbled {a garbled file in the run fails} -body {
+    set run [model_run garbled ota_core.spice]
+    set path [file join $run spec model ss_hot tapvane_rnm_ss_hot.svh]
+    set text [fit_text $path]
+    set handle [open $path w]
+    puts -nonewline $handle [string map {".R_IN(1000)" ".R_IN(one)"} $text]
+    close $handle
+    corners::collect $run "signoff run x"
+} -returnCodes error -match glob -result {*tapvane_rnm_ss_hot.svh: fit: cannot read the line:     .R_IN(one)*}
+
+test collect-no-core {a run without a netlist of ota_core fails} -body {
+    corners::collect [model_run nocore feedback.schematic.spice] "signoff run x"
+} -returnCodes error -match glob -result {*holds no netlist of ota_core}
+
+test committed-files {the committed corner files compile together and give their own values} -body {
+    set files {}
+    foreach corner $corners::corners {
+        lappend files $corner [file join $root model tapvane_rnm_$corner.svh]
+    }
+    set values [include_values committed $files]
+    set wrong {}
+    foreach {corner path} $files {
+        lappend wrong {*}[same_values [dict get $values $corner] [fit::read_parameter_file [fit_text $path] $corner]]
+    }
+    list [dict size $values] $wrong
+} -result {5 {}}
+
 file delete -force $scratch
 cleanupTests

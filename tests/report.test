@@ -98,5 +98,60 @@ test table-rows-swapped {rows matched to the wrong words fail} -body {
     report::table corners [garbled swapped [list table.md $swapped]]
 } -returnCodes error -match glob -result {*has no value equal to the worst*}
 
+# SOURCES
+# Copy of the case run with the netlists given as {name first-line ...}.
+proc with_netlists {name netlists} {
+    set run [file join $::scratch $name]
+    file mkdir [file join $run spec] [file join $run netlists]
+    foreach file {values.csv table.md} {
+        file copy -force [file join $::cases spec $file] [file join $run spec $file]
+    }
+    foreach {file first} $netlists {
+        set handle [open [file join $run netlists $file] w]
+        puts $handle "$first\n.subckt cell a b\n.ends"
+        close $handle
+    }
+    return $run
+}
+
+set extracted {ota_core.spice "* ota_core, extracted by Magic" feedback.schematic.spice "* feedback"}
+set schematic {ota_core.schematic.spice "* ota_core" feedback.schematic.spice "* feedback"}
+
+test source-extracted {an extracted core is named with the other leaves schematic} -body {
+    report::source [with_netlists extracted $extracted]
+} -result {extracted ota_core, other leaves schematic}
+
+test source-schematic {a schematic core makes every leaf schematic} -body {
+    report::source [with_netlists schematic $schematic]
+} -result {every leaf schematic}
+
+test source-neither {a run without a netlist of ota_core fails} -body {
+    report::source [with_netlists neither {feedback.schematic.spice "* feedback"}]
+} -returnCodes error -match glob -result {*holds no netlist of ota_core}
+
+test source-unlabelled {a core netlist that does not say it was extracted fails} -body {
+    report::source [with_netlists unlabelled {ota_core.spice "* ota_core"}]
+} -returnCodes error -match glob -result {*does not say that it was extracted}
+
+test source-both {a run with both netlists of the core fails} -body {
+    report::source [with_netlists both [concat $extracted $schematic]]
+} -returnCodes error -match glob -result {*both an extracted and a schematic*}
+
+test document-extracted {the corner table names the extraction and drops the schematic label} -body {
+    set text [report::document corners [with_netlists extracted $extracted] "Corners" "signoff run x"]
+    list [regexp {with\nota_core from its extraction and the other leaves from their schematics.\n\n    signoff run x\n} $text] \
+        [regexp {on the schematic} $text] [regexp -all {\n     - missed$} $text]
+} -result {1 0 1}
+
+test document-schematic {the sample table of a schematic run says every leaf is schematic} -body {
+    set text [report::document samples [with_netlists schematic $schematic] "Samples" "signoff sim x"]
+    list [regexp {with\nevery leaf from its schematic.\n} $text] [regexp {on the schematic} $text] \
+        [regexp {\n     - sigma of 3 at tt\n     - 2.5\n     - missed$} $text]
+} -result {1 0 1}
+
+test document-neither {a table of a run without a netlist of ota_core fails} -body {
+    report::document corners [with_netlists neither {feedback.schematic.spice "* feedback"}] "Corners" "x"
+} -returnCodes error -match glob -result {*holds no netlist of ota_core}
+
 file delete -force $scratch
 cleanupTests

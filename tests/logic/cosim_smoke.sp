@@ -7,6 +7,12 @@ Trim search through d_cosim against a behavioural channel with a known offset
 vclock clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 vreset rst_n 0 pwl(0 0 3u 0 3.002u {vdd})
 
+* GAIN PINS
+* g0 is high from the start and g1 rises during the search, so gain1 must
+* wait for done.
+vgain0 g0 0 {vdd}
+vgain1 g1 0 pwl(0 0 10.2u 0 10.202u {vdd})
+
 * CHANNEL
 * The offset and the net trim are in units of a quarter step. The net trim
 * is 2 code - 63.5 with the half unit on and 2 code - 62.5 with it off.
@@ -34,10 +40,12 @@ cload2 d2 0 5f
 cload3 d3 0 5f
 cload4 d4 0 5f
 cload5 d5 0 5f
+cloadgain0 gain0 0 5f
+cloadgain1 gain1 0 5f
 
 .control
 set num_threads=1
-save clk done half code diff
+save clk done half code diff gain0 gain1
 tran 10n 20u
 
 * The offset of -9 units lies between the half-on net trims of codes 27
@@ -52,6 +60,12 @@ let halfon = -1
 meas tran halfon find v(half) at=19u
 let residual = -100
 meas tran residual find v(diff) at=19u
+let reset_gain0 = -1
+meas tran reset_gain0 find v(gain0) at=2u
+let search_gain1 = -1
+meas tran search_gain1 find v(gain1) at=17.6u
+let final_gain1 = -1
+meas tran final_gain1 find v(gain1) at=19u
 if tdone < 17.5u or tdone > 17.55u
   echo "error: done rose at $&tdone s"
   quit 1
@@ -66,6 +80,18 @@ if halfon > 0.1
 end
 if abs(residual) > 1
   echo "error: residual $&residual units"
+  quit 1
+end
+if reset_gain0 < 1.7
+  echo "error: gain0 does not follow g0 in reset"
+  quit 1
+end
+if search_gain1 < 0 or search_gain1 > 0.1
+  echo "error: gain1 moved before the edge after done"
+  quit 1
+end
+if final_gain1 < 1.7
+  echo "error: gain1 did not follow g1 after done"
   quit 1
 end
 let done_us = tdone * 1e6

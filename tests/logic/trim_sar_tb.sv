@@ -6,6 +6,8 @@ module trim_sar_tb;
     localparam int  SEARCH_EDGE = 10;
     localparam int  DONE_EDGE   = 15;
     localparam int  RUN_EDGES   = 22;
+    localparam int  CHANGE_EDGE = 12;    // pins changed during the search
+    localparam int  AFTER_EDGE  = 18;    // pins changed after done
     localparam real PERIOD      = 1000.0;
 
     logic       clk = 1'b0;
@@ -15,6 +17,8 @@ module trim_sar_tb;
     logic       half;
     logic       cmp_en;
     logic       done;
+    logic [1:0] g = 2'b00;
+    logic [1:0] gain;
 
     real target;
     bit  late;
@@ -70,22 +74,27 @@ module trim_sar_tb;
         if (!good) begin
             failures++;
             if (failures <= 20)
-                $display("FAIL target %0.2f at %0t ns: %s (code %0d half %b cmp_en %b done %b)",
-                         target, $time, what, code, half, cmp_en, done);
+                $display("FAIL target %0.2f at %0t ns: %s (code %0d half %b cmp_en %b done %b gain %b)",
+                         target, $time, what, code, half, cmp_en, done, gain);
         end
     endtask
 
     task automatic check_reset_state(input string when);
         check(code === 6'b100000 && half === 1'b1 && cmp_en === 1'b0 && done === 1'b0,
               {"reset state ", when});
+        check(gain === g, {"gain not the pins' in reset ", when});
     endtask
 
     // One search from reset to a held code. Reset is released at phase ns
     // from a rising edge, and edge 1 is the first one that sees rst_n high.
     // A phase of 0 is a race in Icarus and is not used.
-    task automatic search(input real goal, input real phase, input int abort_edge);
-        int  want;
-        real residual;
+    task automatic search(input real goal, input real phase, input int abort_edge,
+                          input logic [1:0] reset_pins = 2'b00,
+                          input logic [1:0] search_pins = 2'b00,
+                          input logic [1:0] done_pins = 2'b00);
+        int         want;
+        real        residual;
+        logic [1:0] want_gain;
 
         target = goal;
         want = expected_code(goal);
@@ -93,6 +102,8 @@ module trim_sar_tb;
         @(posedge clk);
         #100 rst_n = 1'b0;
         #1 check_reset_state("after assertion");
+        g = reset_pins;
+        #1 check_reset_state("after a change of the pins");
         @(posedge clk);
         #1 check_reset_state("with clock running");
         @(posedge clk);
@@ -124,6 +135,21 @@ module trim_sar_tb;
             end
             if (edge_count < SEARCH_EDGE)
                 check(code === 6'b100000, "mid-code not held while settling");
+
+            // GAIN
+            // A change during the search waits for the first edge after
+            // done, and one after done takes the next edge.
+            if (edge_count <= DONE_EDGE)
+                want_gain = reset_pins;
+            else if (edge_count <= AFTER_EDGE)
+                want_gain = search_pins;
+            else
+                want_gain = done_pins;
+            check(gain === want_gain, $sformatf("gain %b at edge %0d, expected %b", gain, edge_count, want_gain));
+            if (edge_count == CHANGE_EDGE || edge_count == AFTER_EDGE) begin
+                #300 g = edge_count == CHANGE_EDGE ? search_pins : done_pins;
+                #1 check(gain === want_gain, "gain moved between edges");
+            end
         end
         edge_now = 0;
         check(done_rises == 1, $sformatf("done rose %0d times", done_rises));
@@ -182,6 +208,13 @@ module trim_sar_tb;
         search(10.0, -300.0, 12);
         search(10.0, -300.0, 0);
         searches += 2;
+
+        // gain changed in reset, during the search and after done
+        search(net_trim(6'd41, 1'b1) + 1.0, -300.0, 0, 2'b01, 2'b10, 2'b00);
+        search(net_trim(6'd22, 1'b1) + 1.0, -300.0, 0, 2'b10, 2'b11, 2'b01);
+        search(net_trim(6'd22, 1'b1) + 1.0, -300.0, 14, 2'b11, 2'b00, 2'b10);
+        search(net_trim(6'd41, 1'b1) + 1.0, -300.0, 0, 2'b11, 2'b11, 2'b00);
+        searches += 4;
 
         $display("searches = %0d", searches);
         $display("failures = %0d", failures);
