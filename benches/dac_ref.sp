@@ -45,8 +45,9 @@ if iu_na < 100 or iu_na > 1000
   echo "dac_ref: unit current out of range"
   quit 1
 end
-* step referred to the input with the nominal Rin of 1 kOhm and the 50 Ohm mixer
-let step_mv = 2*iu_na*1e-9*1050*1e3
+* Step referred to the input through the Rin path at tt, a 1036 Ohm unit and
+* its 60 Ohm switch, and the 50 Ohm mixer.
+let step_mv = 2*iu_na*1e-9*1146*1e3
 echo "iu_na = $&iu_na"
 echo "step_mv = $&step_mv"
 

@@ -14,13 +14,15 @@ xbiasz vddz 0 irefz zota zref zcmp bias
 * mode settles as in the channel. Above a few hertz the inductors open and the
 * capacitors pass, so Rf ends at vcm and Rin + Rs at the drive, and the
 * summing nodes see the Thevenin source of the real network. At the output,
-* the second cell's Rf runs to vcm as it does to the virtual ground.
+* the second cell's Rf runs to vcm as it does to the virtual ground. Every
+* feedback cell in this deck has its tap at 10 units selected and every core
+* has lowgain_n high, as at a gain of 10.
 vsupplya vdda 0 {vdd}
 irefa irefa 0 10u
 xbiasa vdda 0 irefa aota aref acmp bias
-xotaa vdda 0 asumn asump aoutp aoutn aoutp aoutn vcm aota ota_core
-xfbina ainp ainn asump asumn areturnp areturnn feedback
-xfbouta vcm vcm vcm vcm aoutp aoutn feedback
+xotaa vdda 0 asumn asump aoutp aoutn aoutp aoutn vcm aota vdda ota_core
+xfbina vdda 0 ainp ainn asump asumn areturnp areturnn vdda 0 vdda feedback
+xfbouta vdda 0 vcm vcm vcm vcm aoutp aoutn vdda 0 vdda feedback
 lreturnp aoutp areturnp 1e9
 lreturnn aoutn areturnn 1e9
 creturnp areturnp vcm 1
@@ -43,8 +45,9 @@ cpreap aoutp 0 210f
 cprean aoutn 0 210f
 
 * FEEDBACK RESISTORS
-* 0.1 V across each resistor about vcm, as in the channel.
-xfbr rinp rinn rsump rsumn routp routn feedback
+* 0.1 V across each path about vcm, as in the channel, each with its switch.
+xfbr vddr 0 rinp rinn rsump rsumn routp routn vddr 0 vddr feedback
+vsupplyr vddr 0 {vdd}
 vrinp rinp 0 1.0
 vrsumn rsumn 0 0.9
 vroutn routn 0 0.8
@@ -86,8 +89,8 @@ vdsource dsource 0 0
 vsupplye vdde 0 {vdd}
 irefe irefe 0 10u
 xbiase vdde 0 irefe eota eref ecmp bias
-xotae vdde 0 esumn esump eoutp eoutn eoutp eoutn vcm eota ota_core
-xfbe einp einn esump esumn eoutp eoutn feedback
+xotae vdde 0 esumn esump eoutp eoutn eoutp eoutn vcm eota vdde ota_core
+xfbe vdde 0 einp einn esump esumn eoutp eoutn vdde 0 vdde feedback
 eesrcp esrcp vcm esource 0 0.5
 eesrcn esrcn vcm esource 0 -0.5
 vesource esource 0 0

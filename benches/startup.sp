@@ -18,7 +18,7 @@ vmixern mixern 0 pwl(0 0 {ramp} 0.9)
 rmixerp mixerp inp 50
 rmixern mixern inn 50
 
-* CODE HELD AT MID-CODE, PREAMP OFF, CLOCK LOW
+* CODE HELD AT MID-CODE, PREAMP OFF, CLOCK LOW, GAIN OF 10
 rd5 d5 vdd 100
 rd4 d4 vss 100
 rd3 d3 vss 100
@@ -28,8 +28,10 @@ rd0 d0 vss 100
 rhalf half vss 100
 ren en vss 100
 rclk clk vss 100
+rg0 g0 vss 100
+rg1 g1 vss 100
 
-xchannel vdd vss inp inn outp outn vcm iref clk d0 d1 d2 d3 d4 d5 half en q tapvane
+xchannel vdd vss inp inn outp outn vcm iref clk d0 d1 d2 d3 d4 d5 half en g0 g1 q tapvane
 
 * LOADS
 cloadp outp vcm 1p

@@ -23,11 +23,15 @@ vd0 d0 0 0
 vhalf half 0 0
 ven en 0 0
 
+* GAIN OF 10
+vg0 g0 0 0
+vg1 g1 0 0
+
 * CLOCK
 vclock clocksource 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclock clocksource clk 100
 
-xchannel vdd vss inp inn outp outn vcm iref clk d0 d1 d2 d3 d4 d5 half en q tapvane
+xchannel vdd vss inp inn outp outn vcm iref clk d0 d1 d2 d3 d4 d5 half en g0 g1 q tapvane
 bcommon common 0 v = (v(outp) + v(outn)) / 2
 
 * LOADS

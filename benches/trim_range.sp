@@ -14,7 +14,7 @@ vmixern mixern 0 0.9
 rmixerp mixerp inp 50
 rmixern mixern inn 50
 
-* CODE, PREAMP OFF, CLOCK LOW
+* CODE, PREAMP OFF, CLOCK LOW, GAIN OF 10
 vd0 d0 0 0
 vd1 d1 0 0
 vd2 d2 0 0
@@ -24,8 +24,10 @@ vd5 d5 0 0
 vhalf half 0 0
 ven en 0 0
 vclk clk 0 0
+vg0 g0 0 0
+vg1 g1 0 0
 
-xchannel vdd vss inp inn outp outn vcm iref clk d0 d1 d2 d3 d4 d5 half en q tapvane
+xchannel vdd vss inp inn outp outn vcm iref clk d0 d1 d2 d3 d4 d5 half en g0 g1 q tapvane
 
 * LOADS
 cloadp outp vcm 1p

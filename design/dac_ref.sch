@@ -179,148 +179,148 @@ C {lab_pin.sym} 3420 430 0 0 {name=l631 lab=vss}
 C {lab_pin.sym} 3420 400 0 0 {name=l632 lab=vss}
 T {8 copies of M9_1 to M9_14, one for each unit of the bias diode in trim_dac, so that iu settles before the search} 2060 340 0 0 0.2 0.2 {}
 T {STRING OF RIN UNITS} 2360 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2400 0 0 0 {name=R1 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2400 0 0 0 {name=R1 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l43 lab=rtop}
 C {lab_pin.sym} 2400 30 0 0 {name=l44 lab=r1}
 C {lab_pin.sym} 2380 0 0 0 {name=l45 lab=vss}
-T {36 Rin units set 25 uA at vcm, same unit as Rin so Iu Rin holds} 2440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2600 0 0 0 {name=R2 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {36 Rin units set 24 uA at vcm, the same unit as Rin and Rf so Iu Rin holds} 2440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2600 0 0 0 {name=R2 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -30 0 0 {name=l46 lab=r1}
 C {lab_pin.sym} 2600 30 0 0 {name=l47 lab=r2}
 C {lab_pin.sym} 2580 0 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2800 0 0 0 {name=R3 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2800 0 0 0 {name=R3 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l49 lab=r2}
 C {lab_pin.sym} 2800 30 0 0 {name=l50 lab=r3}
 C {lab_pin.sym} 2780 0 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3000 0 0 0 {name=R4 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3000 0 0 0 {name=R4 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 -30 0 0 {name=l52 lab=r3}
 C {lab_pin.sym} 3000 30 0 0 {name=l53 lab=r4}
 C {lab_pin.sym} 2980 0 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3200 0 0 0 {name=R5 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3200 0 0 0 {name=R5 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3200 -30 0 0 {name=l55 lab=r4}
 C {lab_pin.sym} 3200 30 0 0 {name=l56 lab=r5}
 C {lab_pin.sym} 3180 0 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3400 0 0 0 {name=R6 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3400 0 0 0 {name=R6 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 -30 0 0 {name=l58 lab=r5}
 C {lab_pin.sym} 3400 30 0 0 {name=l59 lab=r6}
 C {lab_pin.sym} 3380 0 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3600 0 0 0 {name=R7 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3600 0 0 0 {name=R7 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 -30 0 0 {name=l61 lab=r6}
 C {lab_pin.sym} 3600 30 0 0 {name=l62 lab=r7}
 C {lab_pin.sym} 3580 0 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3800 0 0 0 {name=R8 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3800 0 0 0 {name=R8 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 -30 0 0 {name=l64 lab=r7}
 C {lab_pin.sym} 3800 30 0 0 {name=l65 lab=r8}
 C {lab_pin.sym} 3780 0 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4000 0 0 0 {name=R9 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4000 0 0 0 {name=R9 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4000 -30 0 0 {name=l67 lab=r8}
 C {lab_pin.sym} 4000 30 0 0 {name=l68 lab=r9}
 C {lab_pin.sym} 3980 0 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4200 0 0 0 {name=R10 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4200 0 0 0 {name=R10 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 -30 0 0 {name=l70 lab=r9}
 C {lab_pin.sym} 4200 30 0 0 {name=l71 lab=r10}
 C {lab_pin.sym} 4180 0 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4400 0 0 0 {name=R11 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4400 0 0 0 {name=R11 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4400 -30 0 0 {name=l73 lab=r10}
 C {lab_pin.sym} 4400 30 0 0 {name=l74 lab=r11}
 C {lab_pin.sym} 4380 0 0 0 {name=l75 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4600 0 0 0 {name=R12 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4600 0 0 0 {name=R12 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4600 -30 0 0 {name=l76 lab=r11}
 C {lab_pin.sym} 4600 30 0 0 {name=l77 lab=r12}
 C {lab_pin.sym} 4580 0 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2400 300 0 0 {name=R13 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2400 300 0 0 {name=R13 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 270 0 0 {name=l79 lab=r12}
 C {lab_pin.sym} 2400 330 0 0 {name=l80 lab=r13}
 C {lab_pin.sym} 2380 300 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2600 300 0 0 {name=R14 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2600 300 0 0 {name=R14 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 270 0 0 {name=l82 lab=r13}
 C {lab_pin.sym} 2600 330 0 0 {name=l83 lab=r14}
 C {lab_pin.sym} 2580 300 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2800 300 0 0 {name=R15 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2800 300 0 0 {name=R15 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 270 0 0 {name=l85 lab=r14}
 C {lab_pin.sym} 2800 330 0 0 {name=l86 lab=r15}
 C {lab_pin.sym} 2780 300 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3000 300 0 0 {name=R16 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3000 300 0 0 {name=R16 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 270 0 0 {name=l88 lab=r15}
 C {lab_pin.sym} 3000 330 0 0 {name=l89 lab=r16}
 C {lab_pin.sym} 2980 300 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3200 300 0 0 {name=R17 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3200 300 0 0 {name=R17 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3200 270 0 0 {name=l91 lab=r16}
 C {lab_pin.sym} 3200 330 0 0 {name=l92 lab=r17}
 C {lab_pin.sym} 3180 300 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3400 300 0 0 {name=R18 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3400 300 0 0 {name=R18 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 270 0 0 {name=l94 lab=r17}
 C {lab_pin.sym} 3400 330 0 0 {name=l95 lab=r18}
 C {lab_pin.sym} 3380 300 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3600 300 0 0 {name=R19 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3600 300 0 0 {name=R19 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 270 0 0 {name=l97 lab=r18}
 C {lab_pin.sym} 3600 330 0 0 {name=l98 lab=r19}
 C {lab_pin.sym} 3580 300 0 0 {name=l99 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3800 300 0 0 {name=R20 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3800 300 0 0 {name=R20 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 270 0 0 {name=l100 lab=r19}
 C {lab_pin.sym} 3800 330 0 0 {name=l101 lab=r20}
 C {lab_pin.sym} 3780 300 0 0 {name=l102 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4000 300 0 0 {name=R21 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4000 300 0 0 {name=R21 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4000 270 0 0 {name=l103 lab=r20}
 C {lab_pin.sym} 4000 330 0 0 {name=l104 lab=r21}
 C {lab_pin.sym} 3980 300 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4200 300 0 0 {name=R22 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4200 300 0 0 {name=R22 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 270 0 0 {name=l106 lab=r21}
 C {lab_pin.sym} 4200 330 0 0 {name=l107 lab=r22}
 C {lab_pin.sym} 4180 300 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4400 300 0 0 {name=R23 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4400 300 0 0 {name=R23 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4400 270 0 0 {name=l109 lab=r22}
 C {lab_pin.sym} 4400 330 0 0 {name=l110 lab=r23}
 C {lab_pin.sym} 4380 300 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4600 300 0 0 {name=R24 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4600 300 0 0 {name=R24 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4600 270 0 0 {name=l112 lab=r23}
 C {lab_pin.sym} 4600 330 0 0 {name=l113 lab=r24}
 C {lab_pin.sym} 4580 300 0 0 {name=l114 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2400 600 0 0 {name=R25 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2400 600 0 0 {name=R25 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 570 0 0 {name=l115 lab=r24}
 C {lab_pin.sym} 2400 630 0 0 {name=l116 lab=r25}
 C {lab_pin.sym} 2380 600 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2600 600 0 0 {name=R26 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2600 600 0 0 {name=R26 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 570 0 0 {name=l118 lab=r25}
 C {lab_pin.sym} 2600 630 0 0 {name=l119 lab=r26}
 C {lab_pin.sym} 2580 600 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2800 600 0 0 {name=R27 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2800 600 0 0 {name=R27 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 570 0 0 {name=l121 lab=r26}
 C {lab_pin.sym} 2800 630 0 0 {name=l122 lab=r27}
 C {lab_pin.sym} 2780 600 0 0 {name=l123 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3000 600 0 0 {name=R28 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3000 600 0 0 {name=R28 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 570 0 0 {name=l124 lab=r27}
 C {lab_pin.sym} 3000 630 0 0 {name=l125 lab=r28}
 C {lab_pin.sym} 2980 600 0 0 {name=l126 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3200 600 0 0 {name=R29 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3200 600 0 0 {name=R29 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3200 570 0 0 {name=l127 lab=r28}
 C {lab_pin.sym} 3200 630 0 0 {name=l128 lab=r29}
 C {lab_pin.sym} 3180 600 0 0 {name=l129 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3400 600 0 0 {name=R30 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3400 600 0 0 {name=R30 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 570 0 0 {name=l130 lab=r29}
 C {lab_pin.sym} 3400 630 0 0 {name=l131 lab=r30}
 C {lab_pin.sym} 3380 600 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3600 600 0 0 {name=R31 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3600 600 0 0 {name=R31 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 570 0 0 {name=l133 lab=r30}
 C {lab_pin.sym} 3600 630 0 0 {name=l134 lab=r31}
 C {lab_pin.sym} 3580 600 0 0 {name=l135 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3800 600 0 0 {name=R32 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3800 600 0 0 {name=R32 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 570 0 0 {name=l136 lab=r31}
 C {lab_pin.sym} 3800 630 0 0 {name=l137 lab=r32}
 C {lab_pin.sym} 3780 600 0 0 {name=l138 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4000 600 0 0 {name=R33 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4000 600 0 0 {name=R33 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4000 570 0 0 {name=l139 lab=r32}
 C {lab_pin.sym} 4000 630 0 0 {name=l140 lab=r33}
 C {lab_pin.sym} 3980 600 0 0 {name=l141 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4200 600 0 0 {name=R34 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4200 600 0 0 {name=R34 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 570 0 0 {name=l142 lab=r33}
 C {lab_pin.sym} 4200 630 0 0 {name=l143 lab=r34}
 C {lab_pin.sym} 4180 600 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4400 600 0 0 {name=R35 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4400 600 0 0 {name=R35 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4400 570 0 0 {name=l145 lab=r34}
 C {lab_pin.sym} 4400 630 0 0 {name=l146 lab=r35}
 C {lab_pin.sym} 4380 600 0 0 {name=l147 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 4600 600 0 0 {name=R36 L=7.52 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 4600 600 0 0 {name=R36 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 4600 570 0 0 {name=l148 lab=r35}
 C {lab_pin.sym} 4600 630 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 4580 600 0 0 {name=l150 lab=vss}

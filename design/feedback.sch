@@ -35,9 +35,10 @@ C {lab_pin.sym} 1320 -30 0 0 {name=lMINs lab=sump}
 C {lab_pin.sym} 1280 0 0 0 {name=lMINg lab=vss}
 C {lab_pin.sym} 1320 30 0 0 {name=lMINd lab=inn_end}
 C {lab_pin.sym} 1320 0 0 0 {name=lMINb lab=vdd}
-T {@UNIT} 60 -100 0 0 0.2 0.2 {}
-T {@RIN_SWITCH} 360 -100 0 0 0.2 0.2 {}
+T {one unit for every resistor of the channel, 1.036 kOhm at tt; W 5.73, the kit's widest, because the head term 0.063/sqrt(W) does not fall with L; L 17 gives 0.247% (1 sigma) from the kit's mismatch model, 4.5 times the area of the 2.85/7.52 unit} 60 -100 0 0 0.2 0.2 {}
+T {always on, gate at vss: a pfet lvt has VSG = 0.9 V from the summing node at every supply, 0.21 V above its threshold at ss_cold, where an nfet has only vdd - 0.9 V; 20 fingers of 12 um for the 20 times larger conductance of one unit against the 20-unit path, 60 Ohm at tt} 360 -100 0 0 0.2 0.2 {}
 T {matches RIP} 1060 -100 0 0 0.2 0.2 {}
+T {The resistor bodies are the substrate at vss and the switch wells are at vdd.} 1860 -100 0 0 0.2 0.2 {}
 T {matches MIP} 1360 -100 0 0 0.2 0.2 {}
 T {FEEDBACK STRINGS} -40 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 400 0 0 {name=RP1 L=17 model=res_high_po_5p73 spiceprefix=X mult=1}
@@ -200,7 +201,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 3800 800 0 0 {name=RN20 L=17 model=res_hig
 C {lab_pin.sym} 3800 770 0 0 {name=lRN20a lab=outn_19}
 C {lab_pin.sym} 3800 830 0 0 {name=lRN20b lab=outn_20}
 C {lab_pin.sym} 3780 800 0 0 {name=lRN20c lab=vss}
-T {@STRING} 4000 380 0 0 0.2 0.2 {}
+T {Rf is twenty units from the output, tapped after 5, 10 and 20 units for gains of 5, 10 and 20} 4000 380 0 0 0.2 0.2 {}
 T {matches the string above} 4000 780 0 0 0.2 0.2 {}
 T {TAP SWITCHES} -40 1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MP5 L=0.35 W=48 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -233,7 +234,7 @@ C {lab_pin.sym} 1520 1170 0 0 {name=lMN20s lab=sumn}
 C {lab_pin.sym} 1480 1200 0 0 {name=lMN20g lab=tap20_n}
 C {lab_pin.sym} 1520 1230 0 0 {name=lMN20d lab=outn_20}
 C {lab_pin.sym} 1520 1200 0 0 {name=lMN20b lab=vdd}
-T {@TAP_SWITCHES} 60 1300 0 0 0.2 0.2 {}
+T {4, 2 and 1 fingers of the same 12 um for the taps at 5, 10 and 20 units, so Ron is 5.8% of its path at tt (8.1% at ss_cold) on every path and the ratio holds over corners; a 12 um finger keeps the single one in the kit's wide bin with the others; off with the gate at vdd, VSG below -0.5 V at the peak tap swing} 60 1300 0 0 0.2 0.2 {}
 T {ESTIMATED WIRE LOADS} -40 1500 0 0 0.3 0.3 {}
 C {capa.sym} 0 1700 0 0 {name=C1 m=1 value=5f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 0 1670 0 0 {name=lw1a lab=sump}
@@ -259,4 +260,4 @@ C {lab_pin.sym} 1200 1730 0 0 {name=lw7b lab=vss}
 C {capa.sym} 1400 1700 0 0 {name=C8 m=1 value=5f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1400 1670 0 0 {name=lw8a lab=outn_20}
 C {lab_pin.sym} 1400 1730 0 0 {name=lw8b lab=vss}
-T {@WIRES} 0 1800 0 0 0.2 0.2 {}
+T {estimated wire loads on the summing nodes and the taps} 0 1800 0 0 0.2 0.2 {}

@@ -18,16 +18,21 @@ array set size {
     M8A    {pfet_01v8_lvt 83.75  1.25   6 1 0}
     M8B    {pfet_01v8_lvt 83.75  1.25   6 0 0}
     M9A    {pfet_01v8_lvt 83.75  1.25   6 0 1}
-    M44    {pfet_01v8_lvt 100    0.5    4 0 0}
+    M44    {pfet_01v8_lvt 100    0.5    4 1 1}
+    M11L   {pfet_01v8_lvt 83.75  1.25   8 1 0}
     M11    {pfet_01v8_lvt 83.75  1.25   8 0 0}
+    M11R   {pfet_01v8_lvt 83.75  1.25   8 0 1}
     M46    {pfet_01v8_lvt 62.5   1.25   4 0 0}
     M47    {pfet_01v8_lvt 50     0.5    2 0 0}
     M17    {nfet_01v8     26.667 4      6 1 1}
-    stack  {nfet_03v3_nvt 16.8   0.9   11 0 0}
+    S6     {nfet_03v3_nvt 16.8   0.9   12 0 0}
+    S5     {nfet_03v3_nvt 16.8   0.9    5 0 0}
     SD     {nfet_03v3_nvt 16.8   0.9    0 2 0}
+    M49    {pfet_01v8_lvt 7.5    0.35   4 0 0}
 }
 set cap_side 27          ;# C1, C2
-set rz_length 3.135      ;# R1, R2
+set cap2_side 24.6       ;# C3, C4
+set rz_length 3.135      ;# R1 to R4
 
 # GENERATOR GEOMETRY
 # Measured on the kit's generators: gate contact row above the diffusion,
@@ -293,6 +298,34 @@ proc lane {net x ys} {
     vwire m3 $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 
+# via2 at (x1, y1), m3 to the m4 level, m4 across, m3 to a via2 at (x2, y2)
+proc hop {net x1 y1 x2 y2 level} {
+    via2 $net $x1 $y1
+    vwire m3 $net $x1 $y1 $level
+    via3 $net $x1 $level
+    hwire m4 $net $x1 $x2 $level
+    via3 $net $x2 $level
+    vwire m3 $net $x2 $level $y2
+    via2 $net $x2 $y2
+}
+
+# via1 on column k at height y, m2 sideways by dx; returns the end
+proc column_tap {name k net y {dx 0.6}} {
+    set x [col $name $k]
+    via1 $net $x $y
+    hwire m2 $net $x [expr {$x + $dx}] $y
+    expr {$x + $dx}
+}
+
+# via1 on the gate contact of finger f, m2 sideways by dx; returns the end
+proc gate_via {name f net side {dx 0.6}} {
+    set x [finger $name $f]
+    set y [pad_y $name $side]
+    via1 $net $x $y
+    hwire m2 $net $x [expr {$x + $dx}] $y
+    expr {$x + $dx}
+}
+
 proc label_port {net layer x y} {
     box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
     label $net c $layer
@@ -380,15 +413,14 @@ proc centred_row {items base {gap 0.5}} {
 # FLOORPLAN
 # Four bands from the bottom: bias mirrors and CMFB tails, the input quad
 # with the CMFB stacks and the sinks, stage 2 with the CMFB loads, diodes and
-# cascodes, and the long fixed loads with Cc beside them. m2 runs across and
-# m3 runs up; the channels between the bands hold m2 tracks.
+# cascodes, and the long fixed loads with Cc beside them and the 14 dB Cc
+# over them. m2 runs across and m3 runs up; the channels between the bands
+# hold m2 tracks.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cellname create ota_core
 load ota_core
 snap internal
 set gap 0.5
-set devices [lindex $size(stack) 3]
-set size(STACK) [lreplace $size(stack) 3 3 [expr {4*$devices}]]
 
 # BAND 4
 set base4 0.5
@@ -401,25 +433,46 @@ set base3 [expr {[channel ch43 [expr {$top4 + 1.0}] $ch43] + 1.2}]
 # The quad's two rows are devices of their own, so that a guard ring runs
 # between them, and their dummies are separate devices on vss because the
 # quad's source is tail. The stacks sit beside the quad.
+#
+# Each stack of eleven is cut after its fifth device. The lower row holds
+# the six-device halves, sense A and reference A sharing ta, reference B and
+# sense B sharing tb. The upper row holds the five-device halves in the
+# mirror order, each placed at 6/5 of its other half's distance from the
+# centre on the other side, so all four stacks have one centroid.
+set stack_pitch [expr {[lindex $size(S5) 2] + 0.29}]
+set half_gap [expr {([span S6] + 0.3)/2.0}]
+set upper_near [expr {1.2*($half_gap - 3*$stack_pitch)}]
+set upper_far [expr {1.2*($half_gap + 3*$stack_pitch)}]
+
+# The quad, the sinks and Rz keep the places that they had beside one row of
+# 44 stack fingers with two dummies a side, over their channel drops. The
+# stacks sit 3.65 um left of the middle of that room, where their dcm and
+# dref drops clear the s1n and cn drops of band 2.
+set stack_room [expr {44*$stack_pitch + 0.29 + 2*$outer(nfet_03v3_nvt) + 2*[span SD]}]
 set quad_span [expr {[span Q] + 2*[span QD]}]
-set stack_span [expr {[span STACK] + 2*[span SD]}]
-set left [expr {-($quad_span + 1.0 + $stack_span)/2.0}]
+set left [expr {-($quad_span + 1.0 + $stack_room)/2.0}]
 set upper3 [expr {$base3 + [height Q] + 0.1}]
 foreach {row base} [list 0 $base3 1 $upper3] {
     device XQD${row}L QD [expr {$left + [span QD]/2.0}] $base
     device XQ$row Q [expr {[g XQD${row}L x2] + [span Q]/2.0}] $base
     device XQD${row}R QD [expr {[g XQ$row x2] + [span QD]/2.0}] $base
 }
-set x [expr {[g XQD0R x2] + 1.0}]
-foreach {name key} {XSDL SD XSTACK STACK XSDR SD} {
-    device $name $key [expr {$x + [span $key]/2.0}] $base3
-    set x [g $name x2]
+set stack_x [expr {[g XQD0R x2] + 1.0 + $stack_room/2.0 - 3.65}]
+device XS6L S6 [expr {$stack_x - $half_gap}] $base3
+device XS6R S6 [expr {$stack_x + $half_gap}] $base3
+device XSD0L SD [expr {[g XS6L x1] - [span SD]/2.0}] $base3
+device XSD0R SD [expr {[g XS6R x2] + [span SD]/2.0}] $base3
+foreach {name offset} [list XSB5 -$upper_far XRB5 -$upper_near XRA5 $upper_near XSA5 $upper_far] {
+    device $name S5 [expr {$stack_x + $offset}] $upper3
 }
+device XSD1L SD [expr {[g XSB5 x1] - [span SD]/2.0}] $upper3
+device XSD1R SD [expr {[g XSA5 x2] + [span SD]/2.0}] $upper3
 device XM15 M15 [expr {$left - $gap - [span M15]/2.0}] $base3
 device XM16 M15 [expr {-$left + $gap + [span M15]/2.0}] $base3
 set rz_y [expr {$base3 + 4.215}]
-foreach {name side} {XR1 -1 XR2 1} {
+foreach {name side} {XR1 -1 XR2 1 XR3 -1 XR4 1} {
     set x [expr {$side*([g XM16 x2] + 1.5 + 1.48)}]
+    if {$name in {XR3 XR4}} {set x [expr {$x + $side*3.37}]} ;# Rz2 outside Rz
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $rz_length \
         guard 1 full_metal 1 viagb 100]
     box values 0 0 0 0
@@ -432,8 +485,8 @@ set ch32 {{outp outn} s1p s1n {cp cn} dcm {dref rep} pcas}
 set base2 [expr {[channel ch32 [expr {$top3 + 1.0}] $ch32] + 1.2}]
 
 # BAND 2
-centred_row {XM13 M13 XM8A M8A XM8B M8B XM44 M44 XM11A M11 XM11B M11 XM11C M11 XM46 M46 XM47 M47
-    XM12C M11 XM12B M11 XM12A M11 XM45 M44 XM9B M8B XM9A M9A XM14 M13} $base2 0.3
+centred_row {XM13 M13 XM8A M8A XM8B M8B XM44 M44 XM11A M11L XM11B M11 XM11C M11R XM46 M46 XM47 M47
+    XM12C M11L XM12B M11 XM12A M11R XM45 M44 XM9B M8B XM9A M9A XM14 M13} $base2 0.3
 set base1 [expr {[band_top {XM13 XM8A XM11A}] + 1.0}]
 
 # BAND 1
@@ -454,6 +507,26 @@ foreach {name side} {XC1 -1 XC2 1} {
     lappend shapes [list m3 $plate [expr {$x - 14.43}] [expr {$cap_y - 13.7}] [expr {$x + 14.43}] [expr {$cap_y + 13.7}]]
 }
 
+# The 14 dB Cc sits over M10, between the pfix drop on the centre line and
+# the s1p and s1n drops. Its switches sit on top of M11A and M12A.
+set s1_drop [expr {[col XM7 [lindex [drains XM7] 1]] - 0.6}]
+foreach {name side} {XC3 -1 XC4 1} {
+    set x [expr {$side*$s1_drop/2.0}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap2_side l $cap2_side]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x] [grid $cap_y]
+    identify $name
+    set cap($name) $x
+    set plate [expr {$side < 0 ? "z2p" : "z2n"}]
+    set top [expr {$side < 0 ? "wp" : "wn"}]
+    set half [expr {$cap2_side/2.0}]
+    lappend shapes [list m3 $plate [expr {$x - $half - 0.93}] [expr {$cap_y - $half - 0.2}] [expr {$x + $half + 0.93}] [expr {$cap_y + $half + 0.2}]]
+    lappend shapes [list m4 $top [expr {$x - $half - 0.535}] [expr {$cap_y - $half - 0.14}] [expr {$x + $half + 0.91}] [expr {$cap_y + $half + 0.14}]]
+}
+foreach {name under side} {XM49 XM11A -1 XM50 XM12A 1} {
+    device $name M49 [expr {$side*($s1_drop + 3.67)}] [expr {[g $under top] + 0.275}]
+}
+
 set edge 0
 foreach name [array names geo] {
     set edge [expr {max($edge, -[g $name x1], [g $name x2])}]
@@ -471,10 +544,12 @@ foreach x [list -$edge $edge] {
     vwire m3 vdd $x [expr {$base2 - 0.5}] [expr {$upper1 + 0.5}]
     vwire m3 vss $x [expr {$base4 - 0.5}] [expr {$upper3 + 0.5}]
 }
+# The switches' rings lie in the band's n-well and are not tied on their own.
 foreach name [array names geo] {
+    if {$name in {XM49 XM50}} continue
     ring_tie $name [expr {[g $name type] eq "pfet_01v8_lvt" ? "vdd" : "vss"}]
 }
-foreach name {XR1 XR2} {
+foreach name {XR1 XR2 XR3 XR4} {
     foreach dx {-0.8 0.8} {via1 vss [expr {$rz($name) + $dx}] $base3}
 }
 rect nwell [expr {-$edge + 0.3}] [expr {$base2 - 0.4}] [expr {$edge - 0.3}] [expr {$top1 + 0.1}]
@@ -545,9 +620,9 @@ column_point XM47 0 rep ch32 -0.6
 drain_point XM47 0 pcas ch32
 drain_point XM47 0 pcas ch43 1.4
 drain_point XM12A 2 dref ch32
-column_point XM45 4 cn ch32 0.6
+column_point XM45 6 cn ch32 -0.6
 drain_point XM45 0 s1n ch32 -0.6
-gate_point XM45 2 pcas ch32 -0.6
+gate_point XM45 4 pcas ch32 -0.6
 drain_point XM9B 0 cn ch32 -0.6
 gate_point XM9B 3 dcm ch32 -0.6
 drain_point XM9A 1 cn ch32 -0.6
@@ -593,7 +668,7 @@ set inp_x [expr {$centre - 10.0}]
 set inn_x [expr {$centre + 10.0}]
 lane inp $inp_x [list [pad_y XQ0 top] [pad_y XQ1 top]]
 lane inn $inn_x [list [pad_y XQ0 bottom] [pad_y XQ1 bottom]]
-foreach name {XQD0L XQD0R XQD1L XQD1R XSDL XSDR} {
+foreach name {XQD0L XQD0R XQD1L XQD1R XSD0L XSD0R XSD1L XSD1R} {
     strap $name [sources $name] [row_y $name 1.0] vss
     to_rail $name vss
 }
@@ -615,25 +690,108 @@ foreach {rname cname out z side} {XR1 XC1 outp zp -1 XR2 XC2 outn zn 1} {
     set rz_out($rname) $upper
 }
 
-# The four stacks share one diffusion: sense A, sense B, reference B and
-# reference A, so each pair is symmetric about the middle. The shared
-# columns carry ta, dcm, tb, dref and ta again.
-set stack_w [lindex $size(stack) 1]
-foreach {index net channel dx y} [list 0 ta ch43 0.6 1.0 $devices dcm ch32 0.6 [expr {$stack_w - 1.0}] \
-        [expr {2*$devices}] tb ch43 0.6 1.0 [expr {3*$devices}] dref ch32 -0.6 [expr {$stack_w - 1.0}] \
-        [expr {4*$devices}] ta ch43 -0.6 1.0] {
-    via1 $net [col XSTACK $index] [row_y XSTACK $y]
-    column_point XSTACK $index $net $channel $dx $y
+# 14 DB CC
+# Each switch takes s1p (s1n) from the load's drain drop beside it. Its
+# drain climbs in m3 and crosses to the top plate of C3 (C4) in m4 under
+# band 1. The lower plate comes down in m3 and runs out in m4 to the drop
+# from Rz2 at the edge. The gates share one m2 track.
+set plate_y [expr {$base1 - 0.45}]
+set gate_y [expr {$base1 - 1.35}]
+set rz2_y [expr {$base1 - 2.15}]
+foreach {sw cname rname s1 w z out side} {XM49 XC3 XR3 s1p wp z2p outp -1 XM50 XC4 XR4 s1n wn z2n outn 1} {
+    set drop [expr {$side*$s1_drop}]
+    lassign [strap $sw [sources $sw] [row_y $sw 1.0] $s1] low high
+    hwire m2 $s1 [expr {$side < 0 ? $high : $low}] $drop [row_y $sw 1.0]
+    via2 $s1 $drop [row_y $sw 1.0]
+    lassign [strap $sw [drains $sw] [row_y $sw 3.0] $w] low high
+    set riser [expr {$drop - $side*1.17}]
+    hwire m2 $w [expr {$side < 0 ? $high : $low}] $riser [row_y $sw 3.0]
+    via2 $w $riser [row_y $sw 3.0]
+    vwire m3 $w $riser [row_y $sw 3.0] $plate_y
+    via3 $w $riser $plate_y
+    set inside [expr {$cap($cname) + $side*10.3}]
+    hwire m4 $w $riser $inside $plate_y
+    vwire m4 $w $inside $plate_y [expr {$cap_y - 10.0}]
+    pad m4 $w $inside $plate_y 0.23
+
+    set stub [expr {$cap($cname) + $side*12.0}]
+    vwire m3 $z $stub $rz2_y [expr {$cap_y - 12.0}]
+    via3 $z $stub $rz2_y
+    set x $rz($rname)
+    set upper [stack $out $x [expr {$rz_y + 2.5675}] [expr {$side*0.6}]]
+    point $out ch32 $upper [expr {$rz_y + 2.5675}] 0
+    set lower [stack $z $x [expr {$rz_y - 2.5675}] [expr {-$side*0.6}]]
+    vwire m3 $z $lower [expr {$rz_y - 2.5675}] $rz2_y
+    via3 $z $lower $rz2_y
+    hwire m4 $z $lower $stub $rz2_y
+
+    gate_bar $sw 0 3 lowgain_n
+    gate_bar $sw 0 3 lowgain_n bottom
+    set x [finger $sw 1]
+    via1 lowgain_n $x [pad_y $sw top]
+    vwire m2 lowgain_n $x [pad_y $sw top] $gate_y 0.32
+    lappend gate_ends $x
 }
-gate_bar XSTACK 0 [expr {$devices - 1}] sensep
-gate_bar XSTACK $devices [expr {2*$devices - 1}] sensen
-gate_bar XSTACK [expr {2*$devices}] [expr {4*$devices - 1}] vcm
-set sense_y [pad_y XSTACK top]
-lassign [gate_tap XSTACK [expr {$devices/2 - 1}] sensep] sensep_x
-lassign [gate_tap XSTACK [expr {$devices + $devices/2}] sensen] sensen_x
-vwire m3 sensep $sensep_x $sense_y [expr {$sense_y + 3.0}]
-vwire m3 sensen $sensen_x $sense_y [expr {$sense_y + 3.0}]
-set vcm_x [gate_point XSTACK [expr {5*$devices/2}] vcm ch43]
+hwire m2 lowgain_n {*}$gate_ends $gate_y
+set lowgain_x -3.0
+via2 lowgain_n $lowgain_x $gate_y
+vwire m3 lowgain_n $lowgain_x $gate_y [expr {$gate_y + 0.8}]
+
+# Stack ends: ta and tb in the lower row, dcm and dref in the upper one
+set stack_w [lindex $size(S6) 1]
+set stack_top [expr {$stack_w - 1.0}]
+foreach {name k net channel dx y} [list XS6L 6 ta ch43 0.6 1.0 XS6R 6 tb ch43 -0.6 1.0 \
+        XSB5 0 dcm ch32 0.6 $stack_top XSA5 5 dcm ch32 -0.6 $stack_top \
+        XRB5 0 dref ch32 0.6 $stack_top XRA5 5 dref ch32 -0.6 $stack_top] {
+    via1 $net [col $name $k] [row_y $name $y]
+    column_point $name $k $net $channel $dx $y
+}
+
+# Halves joined at their cut, each through its own m4 level
+set low_y [row_bottom XS6L]
+set high_y [row_y XSB5 0.75]
+foreach {net low k_low dx_low high k_high dx_high level} {
+    a5  XS6L  0   0.6 XSA5 0  0.6 14.9
+    b5  XS6R 12 -0.6 XSB5 5 -0.6 14.1
+    ar5 XS6L  12  0.6 XRA5 0  0.6 13.3
+    br5 XS6R 0  -0.6 XRB5 5 -0.6 12.5
+} {
+    set level [expr {$low_y + $level}]
+    set from [column_tap $low $k_low $net [expr {$level - 0.8}] $dx_low]
+    set to [column_tap $high $k_high $net $high_y $dx_high]
+    hop $net $from [expr {$level - 0.8}] $to $high_y $level
+}
+
+# Gates: the lower row from its upper contacts, the upper row from its lower ones
+foreach {name first last net side} {
+    XS6L 0 5 sensep top XS6L 6 11 vcm top XS6R 0 5 vcm top XS6R 6 11 sensen top
+    XSB5 0 4 sensen bottom XRB5 0 4 vcm bottom XRA5 0 4 vcm bottom XSA5 0 4 sensep bottom
+} {
+    gate_bar $name $first $last $net $side
+}
+set gate_low [pad_y XS6L top]
+set gate_high [pad_y XSB5 bottom]
+set sensep_x [gate_via XSA5 2 sensep bottom -0.6]
+hop sensep [gate_via XS6L 3 sensep top] $gate_low $sensep_x $gate_high [expr {$gate_low + 0.7}]
+set sensen_x [gate_via XSB5 2 sensen bottom 0.6]
+hop sensen [gate_via XS6R 8 sensen top -0.6] $gate_low $sensen_x $gate_high [expr {$gate_low + 1.5}]
+
+# vcm joins the four inner groups below the upper row's vss rail in m2,
+# and the upper row comes down to it in m3.
+set vcm_y [expr {$gate_low + 0.7}]
+foreach {low f_low high f_high side} {XS6L 8 XRB5 2 -1 XS6R 3 XRA5 2 1} {
+    set a [finger $low $f_low]
+    via1 vcm $a $gate_low
+    vwire m2 vcm $a $gate_low $vcm_y 0.32
+    lappend vcm_join $a
+    set b [gate_via $high $f_high vcm bottom [expr {-$side*0.6}]]
+    via2 vcm $b $gate_high
+    vwire m3 vcm $b $vcm_y $gate_high
+    via2 vcm $b $vcm_y
+    lappend vcm_join $b
+}
+hwire m2 vcm [tcl::mathfunc::min {*}$vcm_join] [tcl::mathfunc::max {*}$vcm_join] $vcm_y
+set vcm_x [gate_point XS6R 2 vcm ch43]
 
 # BAND 4 WIRING
 foreach {name gate drain} {XM17 ib ta XM5 ib fixs XM4 ib ib XM48 ib pcas XM3 ib tail XM18 ib tb} {
@@ -666,10 +824,66 @@ label_port inp m3 $inp_x [expr {[pad_y XQ0 top] + 2.0}]
 label_port inn m3 $inn_x [expr {[pad_y XQ0 bottom] + 2.0}]
 label_port outp m3 $rz_out(XR1) [expr {$rz_y + 6.0}]
 label_port outn m3 $rz_out(XR2) [expr {$rz_y + 6.0}]
-label_port sensep m3 $sensep_x [expr {$sense_y + 2.0}]
-label_port sensen m3 $sensen_x [expr {$sense_y + 2.0}]
-label_port vcm m3 $vcm_x [expr {$sense_y - 2.0}]
+label_port sensep m3 $sensep_x [expr {$gate_high - 0.4}]
+label_port sensen m3 $sensen_x [expr {$gate_high - 0.4}]
+label_port vcm m3 $vcm_x [expr {$gate_low - 2.0}]
 label_port ib m3 $ib_x [expr {$track(ch43,ib) - 1.0}]
+label_port lowgain_n m3 $lowgain_x [expr {$gate_y + 0.5}]
+
+# CENTROIDS
+# Mean of the finger centres of each matched group, for the layout notes
+proc centroid {label items} {
+    set sx 0.0
+    set sy 0.0
+    set n 0
+    foreach {name fingers} $items {
+        set y [expr {[row_bottom $name] + [g $name w]/2.0}]
+        foreach f $fingers {
+            set sx [expr {$sx + [finger $name $f]}]
+            set sy [expr {$sy + $y}]
+            incr n
+        }
+    }
+    puts [format "centroid %-4s x %8.3f y %8.3f" $label [expr {$sx/$n}] [expr {$sy/$n}]]
+}
+
+proc fingers {name {first 0} {last ""}} {
+    if {$last eq ""} {lassign [real_fingers $name] first last}
+    set list {}
+    for {set f $first} {$f <= $last} {incr f} {lappend list $f}
+    return $list
+}
+
+foreach {label device} {M1 A M2 B} {
+    set items {}
+    foreach row {0 1} {
+        set list {}
+        foreach f [fingers XQ$row] {
+            if {[lindex $pattern $row [expr {$f/2}]] eq $device} {lappend list $f}
+        }
+        lappend items XQ$row $list
+    }
+    centroid $label $items
+}
+centroid SA [list XS6L [fingers XS6L 0 5] XSA5 [fingers XSA5]]
+centroid RA [list XS6L [fingers XS6L 6 11] XRA5 [fingers XRA5]]
+centroid RB [list XS6R [fingers XS6R 0 5] XRB5 [fingers XRB5]]
+centroid SB [list XS6R [fingers XS6R 6 11] XSB5 [fingers XSB5]]
+foreach {label names} {
+    M6 XM6 M7 XM7 M8 {XM8A XM8B} M9 {XM9A XM9B} M44 XM44 M45 XM45
+    M11 {XM11A XM11B XM11C} M12 {XM12A XM12B XM12C} M13 XM13 M14 XM14
+    M15 XM15 M16 XM16 M17 XM17 M18 XM18 M49 XM49 M50 XM50
+} {
+    set items {}
+    foreach name $names {lappend items $name [fingers $name]}
+    centroid $label $items
+}
+foreach name {XC1 XC2 XC3 XC4} {
+    puts [format "centre   %-4s x %8.3f y %8.3f" [string range $name 1 end] $cap($name) $cap_y]
+}
+foreach name {XR1 XR2 XR3 XR4} {
+    puts [format "centre   %-4s x %8.3f y %8.3f" [string range $name 1 end] $rz($name) $rz_y]
+}
 
 check_shorts
 file mkdir $root/build/layout

@@ -24,4 +24,4 @@ while not layers.at_end():
 
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image("doc/ota_core_layout.png", 900, 900)
+view.save_image("doc/ota_core_layout.png", 640, 640)

@@ -77,8 +77,8 @@ Vdd vdd 0 1.8
 Vcm vcm 0 0.9
 Iref iref 0 10u
 Xbias vdd 0 iref ib_ota ib_ref ib_cmp bias
-Xota vdd 0 sumn sump outp outn outp outn vcm ib_ota ota_core
-Xfb inp inn sump sumn outp outn feedback
+Xota vdd 0 sumn sump outp outn outp outn vcm ib_ota vdd ota_core
+Xfb vdd 0 inp inn sump sumn outp outn vdd 0 vdd feedback
 Rsp vcm inp 50
 Rsn vcm inn 50
 Rloadp outp vcm 10k
@@ -121,7 +121,7 @@ Vdd vdd 0 $supply
 Vcm vcm 0 0.9
 Iref iref 0 10u
 Xbias vdd 0 iref ib_ota ib_ref ib_cmp bias
-Xota vdd 0 vcm vcm outp outn sense sense vcm ib_ota ota_core
+Xota vdd 0 vcm vcm outp outn sense sense vcm ib_ota vdd ota_core
 Vop outp 0 0.9
 Von outn 0 0.9
 Vsense sense 0 0.9

@@ -44,6 +44,10 @@ proc made_up_run {} {
         write_data $run closed_loop $corner "frequency gain_db" \
             [lmap f $frequencies {list $f [expr {19.5 - 10*log10(1 + ($f/1e7)**2)}]}]
     }
+    foreach gain {5.0 10.0 20.0} {
+        write_data $run closed_loop tt_gain_$gain "frequency gain_db" \
+            [lmap f $frequencies {list $f [expr {20*log10($gain) - 0.4 - 10*log10(1 + ($f/1e7)**2)}]}]
+    }
     foreach bench {dm_loop cm_loop} {
         write_data $run $bench tt "frequency tloop_db tloop_phase" \
             [lmap f $frequencies {list $f [expr {48 - 20*log10(1 + $f/1e4)}] [expr {-atan($f/1e4)*180/acos(-1)}]}]
@@ -82,7 +86,7 @@ test transfer-missing {a missing file fails} -body {
 } -result {1 0}
 
 # BENCH PLOTS
-foreach script {closed_loop.gp loop_gain.gp hd3.gp cm_shift.gp calibration.gp} {
+foreach script {closed_loop.gp closed_loop_gains.gp loop_gain.gp hd3.gp cm_shift.gp calibration.gp} {
     test draws-$script "$script draws from a run folder" -body {
         draw $script [list $run]
     } -result {0 1}
@@ -95,6 +99,11 @@ foreach script {closed_loop.gp loop_gain.gp hd3.gp cm_shift.gp calibration.gp} {
 test one-corner-missing {the closed-loop plot fails when one corner is missing} -body {
     file rename [file join $run spec closed_loop ss_hot] [file join $run spec closed_loop ss_hot.away]
     draw closed_loop.gp [list $run]
+} -result {1 0}
+
+test one-gain-missing {the plot of the gains fails when one gain is missing} -body {
+    file rename [file join $run spec closed_loop tt_gain_20.0] [file join $run spec closed_loop tt_gain_20.0.away]
+    draw closed_loop_gains.gp [list $run]
 } -result {1 0}
 
 file delete -force $scratch

@@ -11,7 +11,7 @@ iref vdd ib_ref 10u
 icmp vdd ib_cmp 10u
 .ends bias
 
-.subckt ota_core vdd vss inp inn outp outn sensep sensen vcm ib
+.subckt ota_core vdd vss inp inn outp outn sensep sensen vcm ib lowgain_n
 + g=10 c2=0 c3=40
 
 * TRANSFER
@@ -24,7 +24,12 @@ boutn outn vss v = v(vcm) - v(difference)/2
 rib ib vss 50k
 .ends ota_core
 
-.subckt feedback inp inn sump sumn outp outn rin=1k
+.subckt feedback vdd vss inp inn sump sumn outp outn g0 g1 rin=1k
 rinp inp sumn {rin}
 rinn inn sump {rin}
 .ends feedback
+
+.subckt amplifier vdd vss inp inn sump sumn drainp drainn outp outn vcm ib g0 g1
+xfeedback vdd vss inp inn sump sumn outp outn g0 g1 feedback
+xota vdd vss sumn sump drainp drainn outp outn vcm ib vdd ota_core
+.ends amplifier
