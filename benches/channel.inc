@@ -1,9 +1,9 @@
 * CONDITIONS
 * The unit is the input-referred offset that one Iu cancels at the source,
-* Iu (Rin + Rs), at tt. A code step moves two units (about 0.54 mV in the dac_ref
+* Iu (Rin + Rs), at tt. A code step moves two units (about 0.566 mV in the dac_ref
 * bench). The unit only sets code_nearest, so code_error is judged at tt
 * only, where the unit was taken.
-.param unit=0.270m
+.param unit=0.283m
 .param tone=10m ftone=250k
 .param gain=10
 .csparam tone={tone}

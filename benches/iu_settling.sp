@@ -3,7 +3,7 @@ Tapvane trim DAC after the supply ramp: unit current error at each decision of t
 .csparam ramp={ramp}
 .csparam tstop=40u
 .csparam tfinal=38u
-.csparam rload=1050
+.csparam rload=1146
 
 * SUPPLY AND REFERENCES
 * As in the channel benches, everything ramps up in 1 us from zero.

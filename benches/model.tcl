@@ -11,6 +11,9 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
 }
 set folder $env(SIGNOFF_DIR)
 
+# The amplifier bench includes its fragment from the project's root.
+set env(ROOT) $root
+
 # The bench deck with the corner's models and cells after its title line,
 # as signoff runs a deck.
 proc deck {source target} {

@@ -13,43 +13,44 @@ Xota vdd 0 inp inn outp outn outp outn vcm ib vdd ota_core
 * DC LOOP
 * The inductors close the feedback at DC only, so the operating point is the
 * closed loop's. Above a few Hz the test signal reaches the core through the
-* summing nodes' own source impedance, (Rin + Rs) || Rf = 950 Ohm, and the
-* DAC outputs' 40 fF.
+* summing nodes' own source impedance at tt, (Rin + Rs) || Rf with the
+* switches' Ron = 1040 Ohm, and the DAC outputs' 40 fF.
 Lp sumn inp 1e6
 Ln sump inn 1e6
 Cp srcp drivep 1
 Cn srcn driven 1
-Rdrivep drivep inp 950
-Rdriven driven inn 950
+Rdrivep drivep inp 1040
+Rdriven driven inn 1040
 Cdacp inp 0 40f
 Cdacn inn 0 40f
 Vsp srcp vcm dc 0 ac 0.5
 Vsn srcn vcm dc 0 ac -0.5
 
 * FEEDBACK NETWORK
-* Rin is one res_high_po_2p85 unit and Rf ten in series, as in the feedback cell.
-Xrinp sumn vcm 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrinn sump vcm 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfp1 outp fp1 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfp2 fp1 fp2 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfp3 fp2 fp3 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfp4 fp3 fp4 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfp5 fp4 fp5 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfp6 fp5 fp6 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfp7 fp6 fp7 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfp8 fp7 fp8 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfp9 fp8 fp9 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfp10 fp9 sump 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfn1 outn fn1 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfn2 fn1 fn2 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfn3 fn2 fn3 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfn4 fn3 fn4 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfn5 fn4 fn5 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfn6 fn5 fn6 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfn7 fn6 fn7 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfn8 fn7 fn8 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfn9 fn8 fn9 0 sky130_fd_pr__res_high_po_2p85 L=7.52
-Xrfn10 fn9 sumn 0 sky130_fd_pr__res_high_po_2p85 L=7.52
+* Rin is one res_high_po_5p73 unit and Rf ten in series, the feedback cell at
+* a gain of 10 less its switches.
+Xrinp sumn vcm 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrinn sump vcm 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfp1 outp fp1 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfp2 fp1 fp2 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfp3 fp2 fp3 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfp4 fp3 fp4 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfp5 fp4 fp5 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfp6 fp5 fp6 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfp7 fp6 fp7 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfp8 fp7 fp8 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfp9 fp8 fp9 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfp10 fp9 sump 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfn1 outn fn1 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfn2 fn1 fn2 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfn3 fn2 fn3 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfn4 fn3 fn4 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfn5 fn4 fn5 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfn6 fn5 fn6 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfn7 fn6 fn7 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfn8 fn7 fn8 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfn9 fn8 fn9 0 sky130_fd_pr__res_high_po_5p73 L=17
+Xrfn10 fn9 sumn 0 sky130_fd_pr__res_high_po_5p73 L=17
 
 * LOADS
 Cloadp outp vcm 1p

@@ -59,7 +59,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l28 lab=gate}
 C {lab_pin.sym} 1220 30 0 0 {name=l29 lab=rtop}
 C {lab_pin.sym} 1220 0 0 0 {name=l30 lab=vdd}
-T {carries the 25 uA string current, fourteen 2 um fingers to match M8, L = 4 so that the higher VSD of M8 matters less} 1260 -60 0 0 0.2 0.2 {}
+T {carries the 24 uA string current, fourteen 2 um fingers to match M8, L = 4 so that the higher VSD of M8 matters less} 1260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M8 L=4 W=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l32 lab=gate}

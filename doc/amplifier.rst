@@ -105,15 +105,141 @@ loop between the stage-2 drain and the node that carries the sense gate.
 Feedback and bias
 -----------------
 
-Rin is one res_high_po_2p85 unit of L = 7.52 um (1.000 kOhm at tt) and Rf is
-ten such units in series, so the gain at the pins is set by a ratio of matched
-units. The body terminal of each resistor is the substrate and is tied to the
-global ground, since the cell has no ``vss`` port. The estimated wire loads on
-the summing nodes are returned to the same ground.
+Rin is one resistor unit and Rf a string of twenty, tapped for the three
+gains (see Gain steps), so the gain at the pins is set by a ratio of matched
+units. The body terminal of each resistor is the substrate at ``vss``.
 
 The bias cell takes the 10 uA bench reference in a pfet_01v8_lvt diode (W/L =
 20/4) and mirrors it 1:1 into ``ib_ota``, ``ib_ref`` and ``ib_cmp``. Each leaf
 ends its line in its own NMOS diode.
+
+Gain steps
+----------
+
+The channel has three gains from the input pins, 5, 10 and 20, set by the
+pins ``g1 g0`` of ``tapvane``. The ``amplifier`` subcircuit in
+``design/tapvane.spice`` holds ``feedback``, ``ota_core``, the pins' buffers
+and decode and the amplifier's estimated wire loads, and the channel
+instantiates it with the stage-2 drains joined to the outputs. Both pins are
+buffered by sky130_fd_sc_hd__buf_2, like the other logic inputs, and each
+control comes from one standard cell of the buffered pins.
+
+=========  ====  ==============  ==========================  =============
+``g1 g0``  Gain  Tap             ``tap5_n tap10_n tap20_n``  ``lowgain_n``
+=========  ====  ==============  ==========================  =============
+00         10    after 10 units  1 0 1                       1
+01         20    after 20 units  1 1 0                       1
+10, 11     5     after 5 units   0 1 1                       0
+=========  ====  ==============  ==========================  =============
+
+``tap5_n`` and ``lowgain_n`` are each an inv_1 of ``g1``, ``tap10_n`` is an
+or2_1 of ``g1`` and ``g0``, and ``tap20_n`` an or2b_1 (``g1`` or not
+``g0``). ``lowgain_n`` switches the second Miller capacitor of ``ota_core``
+in at a gain of 5 (see the note on the differential margin at a gain of 5).
+
+Feedback network
+^^^^^^^^^^^^^^^^
+
+Rin is one resistor unit with an always-on switch into the summing node. Rf
+is a string of twenty units from each output, tapped after 5, 10 and 20
+units, and each tap reaches the summing node through its own switch. Every
+switch is a pfet_01v8_lvt of L = 0.35 um built from 12 um fingers, with as
+many fingers as its path has conductance in units of the 20-unit path:
+
+=========  ==========  =======  =========
+Path       Resistance  Fingers  Ron at tt
+=========  ==========  =======  =========
+Rin        1 unit      20       60 Ohm
+Tap at 5   5 units     4        302 Ohm
+Tap at 10  10 units    2        605 Ohm
+Tap at 20  20 units    1        1.21 kOhm
+=========  ==========  =======  =========
+
+Ron is then the same fraction of every path, 5.8 % at tt and 8.1 % at
+ss_cold, so the ratio holds over corners to first order. The 12 um finger
+keeps the single finger in the kit's widest model bin with the others. A
+20-finger switch and a single finger differ by at most 0.55 % in Ron per
+finger (ss_cold), which is 0.04 % of the path.
+
+Each switch has one end on a summing node at ``vcm``. We compared the
+candidate devices with 1 mV across one finger in a scratch ``.op`` at the
+five corners:
+
+- pfet_01v8_lvt with its gate at ``vss`` has VSG = 0.9 V at every supply.
+  Its threshold with body effect is 0.51 V at tt and 0.69 V at ss_cold, so
+  0.21 V of overdrive remains, and a 12 um finger has 1.21 kOhm at tt,
+  1.86 kOhm at ss_cold and 0.99 kOhm at ff_cold.
+- nfet_01v8_lvt with its gate at ``vdd`` has only vdd - 0.9 V. A 10/0.15
+  finger has 0.31 kOhm at tt but 9.0 kOhm at ss_cold.
+- pfet_01v8 with its gate at ``vss`` (10/0.15) has 10 kOhm at tt and
+  99 kOhm at ss_cold.
+
+A transmission gate would add an NMOS that is nearly off at ss_cold and
+only its capacitance elsewhere, so every switch is a pfet_01v8_lvt. Off, its
+gate is at ``vdd`` and VSG stays below -0.5 V at the peak swing of a tap.
+
+The switches cost differential margin through the summing node, both when
+wide and when narrow (see the note on the tap switch width). With 12 um
+fingers the margin at a gain of 10 is 63.0 deg at tt on the schematic,
+against 67.6 deg for the earlier network of ten units without switches but
+with the same wire loads, so the 65 deg budget of the amplifier is missed
+at tt. Fingers from 1 um to 48 um were tried, and none reached it.
+
+Resistor unit
+^^^^^^^^^^^^^
+
+Every resistor of the channel, Rin, Rf and the 36 units of ``dac_ref``, is
+one res_high_po_5p73 unit of L = 17 um, 1.036 kOhm at tt (1.153 kOhm at
+ss_cold, 0.868 kOhm at ff_cold). The kit's model varies the head by
+0.063/sqrt(W) and the body by 0.0206/sqrt(W L), which gives 0.247 % (1
+sigma) for this unit, and 400 separate units at tt gave 0.236 % and
+0.230 % with seeds 1 and 2. The area is 97 um2, 4.5 times that of the
+earlier 2.85/7.52 unit, which has 0.58 % from the same model (see the note
+on the resistor unit's sigma). The single finger of the tap at 20 has a
+threshold sigma of 5.3 mV, which moves its Ron by 1.4 % at tt, 0.08 % of its
+path, so the gain at 20 spreads by about 0.27 % (1 sigma) from one unit and
+its switch.
+
+The larger unit adds capacitance to the string of ``dac_ref``, whose loop
+margin is now 63.0 deg at ss_cold (73.3 deg before). The Rin switch and the
+longer unit raise the trim step at the source to 0.565 mV at tt, and the
+range is 17.37 mV at worst (ss_hot), both from ``trim_range``.
+
+Benches
+^^^^^^^
+
+Every bench of the amplifier (``closed_loop``, ``dm_loop``, ``cm_loop``,
+``cm_shift``, ``hd3``, ``noise``, ``headroom_op``) includes
+``benches/amplifier.inc``. The fragment builds the bias cell, the
+``amplifier`` subcircuit with the channel's wire loads, the gain pins from
+``.param gain`` through 100 Ohm from the rails, the DAC's 40 fF on each
+summing node, the preamp's 0.21 pF on each output and the specification's
+1 pF and 10 kOhm. Each deck sets ``.param gain=10``, which ``signoff sim
+--at gain=5`` overrides, and stops on a gain that is not 5, 10 or 20.
+``closed_loop`` judges the gain at the pins against the same parameter and
+prints ``gain_err_db``.
+
+Results at the three gains
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The worst figure over the five corners, from ``signoff sim
+signoff/tapvane.toml closed_loop dm_loop cm_loop hd3 cm_shift -j 3`` with
+``ota_core`` from its extraction and the other leaves on their schematics:
+
+=========================  =================  =================  =================
+Figure                     Gain of 5          Gain of 10         Gain of 20
+=========================  =================  =================  =================
+Bandwidth from the source  9.62 MHz, ss_hot   9.40 MHz, ss_hot   4.23 MHz, ss_hot
+DM phase margin            63.0 deg, ff_cold  62.3 deg, ff_cold  73.4 deg, ff_cold
+CM phase margin            70.6 deg, ff_cold  59.0 deg, ff_cold  58.1 deg, ff_cold
+HD3 at 1 Vpp and 1 MHz     -66.5 dBc, ss_hot  -65.9 dBc, ss_hot  -63.0 dBc, ss_hot
+CM shift at 1 Vpp          3.47 mV, ss_hot    3.43 mV, ss_hot    3.41 mV, ss_hot
+Gain from the pins         -0.039 dB, ff_hot  -0.052 dB, ff_hot  -0.082 dB, ff_hot
+=========================  =================  =================  =================
+
+The gain from the pins falls short of its nominal by the loop gain alone,
+so the error grows with the noise gain and is largest at ff_hot, where the
+OTA's DC gain is lowest.
 
 Operating point
 ---------------
@@ -135,7 +261,8 @@ extraction and the other leaves on their schematics. The 100-seed record is
 the table Mismatch over 100 seeds, and the crossings are in the table
 Crossings of the corner ranges. The
 extraction lowers the closed-loop bandwidth by about 10 % against the
-schematic (11.46 against 12.73 MHz at tt, 8.80 against 9.67 MHz at ss_hot),
+schematic (12.00 against 13.27 MHz at tt, 9.40 against 10.33 MHz at ss_hot,
+at a gain of 10 with the tapped feedback),
 and the wiring capacitance of the main nets is given in the note OTA core
 layout.
 

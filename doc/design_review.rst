@@ -187,7 +187,7 @@ repaired, and the last column names the test or run that covers it.
        written by ``scripts/op_table.tcl``, which reads every size from the
        ``ota_core`` netlist.
      - ``make optable`` regenerates ``doc/amplifier_op.rst``.
-   * - 18
+   * - 17b
      - ``benches/measure.tcl`` computed the loop gain of the double injection
        and the HD3 with its own complex arithmetic and DFT, which ngspice
        does in the deck.

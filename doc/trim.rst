@@ -13,9 +13,9 @@ Reference (dac_ref)
 
 A small 5T error amplifier compares the top of the string (``rtop``) with
 ``vcm`` and drives ``drive``. The channel joins ``drive`` to ``gate``, the gate
-of the pass device M7, which feeds the string. The string is 36 res_high_po_2p85
-units of L = 7.52 um, the same unit as Rin, so the string current is
-0.9 V / (36 Rin), about 25 uA, and Iu Rin holds at every corner. M8 copies 1/7
+of the pass device M7, which feeds the string. The string is 36 res_high_po_5p73
+units of L = 17 um, the same unit as Rin, so the string current is
+0.9 V / (36 Rin), about 24 uA, and Iu Rin holds at every corner. M8 copies 1/7
 of the pass current into fourteen NMOS diodes (M9_1 to M9_14), and M10_1 to
 M10_8, eight more copies of those, pull Iu each out of the eight bias units in
 ``trim_dac`` through ``iu``.
@@ -32,7 +32,7 @@ M7          pfet_01v8_lvt W 28 L 4 nf 14    string current, 2 um fingers as in M
 M8          pfet_01v8_lvt W 4 L 4 nf 2      1/7 of M7
 M9_1..14    nfet_01v8 W 1 L 20 each         separate copies of M10
 M10_1..8    nfet_01v8 W 1 L 20 each         Iu each, one for every bias unit of the DAC
-R1..R36     res_high_po_2p85 L 7.52         Rin units
+R1..R36     res_high_po_5p73 L 17           Rin units
 ==========  ==============================  ========================================================================
 
 The mirror ratio is set by equal devices only. We first sized it by width

@@ -13,8 +13,8 @@ exec make -C $root logic 2>@1
 
 # With a time constant tau the output reaches 1% of its final value after
 # tau ln(100) from 20 to 10 and from 10 to 5, where the step equals the
-# final value, and after tau ln(75) from 5 to 20. +5.1 mV ends at code 41 and
-# leaves 0.165 mV at every gain, because the stand-in scales its trim with
+# final value, and after tau ln(75) from 5 to 20. +5.1 mV ends at code 40 and
+# leaves 0.1475 mV at every gain, because the stand-in scales its trim with
 # the gain.
 proc settle_us {tau} {
     list [expr {$tau*log(100)}] [expr {$tau*log(100)}] [expr {$tau*log(75)}]
@@ -31,8 +31,8 @@ test gain-change-known {a 100 ns time constant settles in its computed times} -b
     lassign [settle_us 0.1] expected1 expected2 expected3
     set source [expr {1000/1050.0}]
     list [near $first $expected1 0.01] [near $second $expected2 0.01] [near $third $expected3 0.01] \
-        [near $worst $expected1 0.01] [near $at10 0.165 2e-3] [near $at5 0.165 2e-3] \
-        [near $at20 0.165 2e-3] [near $gain5 [expr {5*$source}] 0.01] \
+        [near $worst $expected1 0.01] [near $at10 0.1475 2e-3] [near $at5 0.1475 2e-3] \
+        [near $at20 0.1475 2e-3] [near $gain5 [expr {5*$source}] 0.01] \
         [near $gain10 [expr {10*$source}] 0.02] [near $gain20 [expr {20*$source}] 0.04]
 } -result {1 1 1 1 1 1 1 1 1 1}
 

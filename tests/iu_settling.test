@@ -68,22 +68,22 @@ proc measured {parameters} {
 # KNOWN ANSWERS
 # With a 10% drop and tau 5 us, iu (0.2 V above its final value at zero)
 # enters the 10 mV window at 5 us ln 20 = 14.98 us. The MSB trial holds
-# 0.5 net units, 0.5 * 0.1 exp(-2.4) * 250 nA * 1050 Ohm = 1.19 uV, and the
-# worst trial is bit 3 at 14 us, 48.5 units, 77.4 uV.
+# 0.5 net units, 0.5 * 0.1 exp(-2.4) * 250 nA * 1146 Ohm = 1.30 uV, and the
+# worst trial is bit 3 at 14 us, 48.5 units, 84.5 uV.
 test settling-known {settling time and decision errors of a known exponential} -body {
     set figures [measured {}]
     list [near [dict get $figures iu_settle_us] 14.98 0.02] [near [dict get $figures iu_na] 250 0.01] \
-        [near [dict get $figures msb_error_mv] 1.19e-3 0.03] [near [dict get $figures decision_error_mv] 0.0774 0.03]
+        [near [dict get $figures msb_error_mv] 1.30e-3 0.03] [near [dict get $figures decision_error_mv] 0.0845 0.03]
 } -result {1 1 1 1}
 
 test settling-overshoot {a unit current above its final value gives the same error} -body {
     set figures [measured {drop -0.1 swing -0.2}]
-    list [near [dict get $figures iu_settle_us] 14.98 0.02] [near [dict get $figures decision_error_mv] 0.0774 0.03]
+    list [near [dict get $figures iu_settle_us] 14.98 0.02] [near [dict get $figures decision_error_mv] 0.0845 0.03]
 } -result {1 1}
 
 test settling-unit-scale {twice the unit current gives twice the error} -body {
     set figures [measured {unit 500n}]
-    list [near [dict get $figures iu_na] 500 0.01] [near [dict get $figures decision_error_mv] 0.1548 0.03]
+    list [near [dict get $figures iu_na] 500 0.01] [near [dict get $figures decision_error_mv] 0.1690 0.03]
 } -result {1 1}
 
 # MISSING OR GARBLED INPUT

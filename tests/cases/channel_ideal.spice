@@ -1,13 +1,13 @@
 * Ideal Tapvane channel with a known gain, trim step and comparator
 * At a gain of 10 the differential output is gpins (v(inp) - v(inn)) - step net
 * + offset, where net = sum (2 dk - 1) 2^k plus half a unit while half is low.
-* The step of 2.5714 mV at the output is 0.270 mV at a 50 Ohm source, because
+* The step of 2.6952 mV at the output is 0.283 mV at a 50 Ohm source, because
 * the pins see Rin/(Rin + Rs) of it. The gain pins g1 g0 scale all but the
 * offset by 1 (00), 2 (01) or 0.5 (10 and 11), and the output follows with a
 * time constant tau, times slow5, slow10 or slow20 at each gain.
 
 .subckt tapvane vdd vss inp inn outp outn vcm iref clk d0 d1 d2 d3 d4 d5 half en g0 g1 q
-+ gpins=10 rin=1k step={0.270m*10*1000/1050} offset=0 common=0 supply=0
++ gpins=10 rin=1k step={0.283m*10*1000/1050} offset=0 common=0 supply=0
 + tau=1n slow5=1 slow10=1 slow20=1
 
 * INPUTS

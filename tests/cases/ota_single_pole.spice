@@ -23,6 +23,6 @@ rib ib vss 50k
 rlowgain lowgain_n vss 1meg
 .ends ota_core
 
-.subckt sky130_fd_pr__res_high_po_2p85 a b body L=7.52
+.subckt sky130_fd_pr__res_high_po_5p73 a b body L=17
 r a b 1k
-.ends sky130_fd_pr__res_high_po_2p85
+.ends sky130_fd_pr__res_high_po_5p73

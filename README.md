@@ -8,6 +8,13 @@ trim current into the summing nodes, and a successive-approximation search
 sets its code at start-up from the sign of the output, so the mixer's DC
 offset never saturates the channel filter that follows.
 
+The gain is set from two pins, `g1 g0`: 00 gives 10 (20 dB), 01 gives 20
+(26 dB), and 10 or 11 give 5 (14 dB). Only Rf changes, through switched
+taps on one resistor string, and at 14 dB a second Miller capacitor is
+switched in. The trim logic registers the pins and applies a change only in
+reset or after `done`, so a change during the search waits for its end and
+the code found at one gain is kept at the others.
+
 The whole channel is built as transistors from xschem leaf cells, with the
 trim search in SystemVerilog running inside ngspice through d_cosim. The OTA
 core with its CMFB pairs is drawn in Magic by one Tcl script, and every row
@@ -28,20 +35,22 @@ of the channel is simulated on its extraction.
 | Cell | File | Contents |
 |---|---|---|
 | `ota_core` | `design/ota_core.sch` | Two-stage Miller OTA with its two-pair CMFB, sense gates on their own ports, drawn by `layout/ota_core.tcl` |
-| `feedback` | `design/feedback.sch` | Rin one res_high_po unit, Rf ten in series |
+| `feedback` | `design/feedback.sch` | Rin one res_high_po unit, Rf a string of 20 units with switched taps at 5, 10 and 20 |
 | `bias` | `design/bias.sch` | Mirror bank fed by the 10 uA reference |
 | `dac_ref` | `design/dac_ref.sch` | Forces `vcm` across 36 Rin units, mirrors the current down to eight copies of Iu |
 | `trim_dac` | `design/trim_dac.sch` | 63 PMOS unit sources and a half unit, typed out by `scripts/trim_dac.tcl` |
 | `comp_preamp` | `design/comp_preamp.sch` | 5T OTA, tail cut when `en` is low |
 | `comp_latch` | `design/comp_latch.sch` | StrongARM latch on the falling edge with a set-reset output |
+| `amplifier` | `design/tapvane.spice` | `ota_core`, `feedback`, the gain decode in the kit's cells and the amplifier's wire loads, shared by the channel and every loop bench |
 | `tapvane` | `design/tapvane.spice` | The channel, hand-written SPICE joining the leaves and the kit's buffers |
-| `trim_sar` | `design/trim_sar.sv` | Trim search, with `design/trim_sar_cosim.sv` as its d_cosim wrapper, through OpenROAD by `flow/flow.tcl` |
-| `tapvane_rnm` | `design/tapvane_rnm.sv` | Real-number model of the channel for Icarus, fitted by `model/fit.tcl` |
+| `trim_sar` | `design/trim_sar.sv` | Trim search and gain register, with `design/trim_sar_cosim.sv` as its d_cosim wrapper, through OpenROAD by `flow/flow.tcl` |
+| `tapvane_rnm` | `design/tapvane_rnm.sv` | Real-number model of the channel for Icarus, fitted by `model/fit.tcl`, with each corner's parameters in `model/tapvane_rnm_CORNER.svh` |
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The design notes in
 `doc/` are Amplifier, Trim reference, trim DAC and comparator, Trim logic,
 OTA core layout, Real-number model, Trim logic through OpenROAD and the
-design review, with one short note for each design failure met so far. The
+design review. One short note for each design failure met so far is in
+`doc/notes/`. The
 tables Results at the corners, Mismatch over 100 seeds, Crossings of the
 corner ranges, Model records, the amplifier's operating points and the
 datasheet's tables are written by scripts from the runs they name.
