@@ -4,8 +4,9 @@ Tapvane channel datasheet
 Tapvane is one channel of the fully differential baseband amplifier that
 follows the mixer in the I and Q paths of a direct-conversion receiver on
 SKY130. A two-stage Miller OTA (``ota_core``) with a continuous-time two-pair
-CMFB is closed by res_high_po resistors, Rin of 1 kOhm and Rf of 10 kOhm, for
-a gain of 10 and at least 3 MHz of bandwidth. A 6-bit current DAC injects a
+CMFB is closed by res_high_po resistors, one Rin unit and a string of Rf units
+with switched taps, for gains of 5, 10 and 20 (14, 20 and 26 dB) and at least
+3 MHz of bandwidth. A 6-bit current DAC injects a
 trim current into the summing nodes. At start-up a successive-approximation
 search (``trim_sar``) sets its code from a StrongARM comparator at the
 output, so the mixer's DC offset is cancelled before it reaches the channel
@@ -40,13 +41,14 @@ Pin         Direction Function
 vdd         supply    1.8 V supply
 vss         supply    ground
 inp, inn    in        differential input from the mixer, each through Rin to a summing node
-outp, outn  out       differential output at a gain of 10, common mode held at ``vcm``
+outp, outn  out       differential output at a gain of 5, 10 or 20, common mode held at ``vcm``
 vcm         in        0.9 V reference for the CMFB and for the trim reference
 iref        in        10 uA bias reference, drawn out of the pin from a PMOS diode to ``vdd``
 clk         in        1 MHz clock, buffered to the latch, which decides on its falling edge
 d0 to d5    in        trim code, ``d5`` the top bit, high steers 2^k units to ``sump``
 half        in        half unit, high steers it to ``sumn`` and low to ``sump``
 en          in        preamplifier enable, low cuts the preamplifier tail
+g0, g1      in        gain select from the trim logic's register, buffered to the decode
 q           out       comparator decision, high when ``outp`` is above ``outn``
 =========== ========= ==============================================================
 
@@ -61,6 +63,8 @@ cmp                 ``q``
 code[5:0]           ``d5`` to ``d0``
 half                ``half``
 cmp_en              ``en``
+g[1:0]              from the system, gain select pins
+gain[1:0]           ``g1`` and ``g0``
 done                to the system, search finished
 =================== =========================================
 

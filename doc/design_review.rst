@@ -199,3 +199,105 @@ repaired, and the last column names the test or run that covers it.
        known margin, a cubic of known HD3, a swapped sign, a gain below 1, a
        missing injection and a record shorter than a period, each against its
        analytic answer or a failing exit.
+
+Review of the signed-off channel and of the gain steps
+------------------------------------------------------
+
+A reading of the signed-off channel found cases 18 to 21 under its passing
+sign-off, and a review of the plan for the gain steps and the I/Q pair, by a
+reviewer who had no part in it, found cases 22 to 25. Each was fixed in the
+plan before the gain steps were built. The I/Q pair is not built yet, so the
+parts of cases 23 and 24 that belong to it stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - ``ota`` drove the core's inputs from ideal sources and read the unity
+       crossing, 136.6 MHz at tt and 125.2 MHz at ss_hot, past -180 deg
+       where Cc and Rz flatten the gain. On the one-pole slope the core has
+       74.9 MHz at tt and 61.6 MHz at ss_hot.
+     - medium
+     - The locked row ``ota_gbw`` reads \|A\| f at 1 MHz, with the inputs
+       driven through the summing nodes' own impedance, (Rin + Rs) \|\| Rf
+       with the switches' Ron (1040 Ohm at tt), and the DAC outputs' 40 fF.
+       The deck fails when 1 MHz is not on a slope of -18 to -22 dB a
+       decade.
+     - ``signoff run signoff/ota_core.toml`` on the extraction: 60.9 MHz at
+       ss_hot, 74.0 MHz at tt. ``tests/ota.test`` runs a stand-in with a
+       level part past its slope, whose crossing lies near 500 MHz, and
+       reads its 50 MHz within 2 %.
+   * - 19
+     - The CMFB sense and reference stacks were mirror-symmetric only, with
+       their centroids 26.2 um apart, and M44/M45 and M11/M12 had no
+       dummies.
+     - medium
+     - Each sense stack is interleaved with its reference stack, the two
+       pairs about one centre, with dummies at the ends of the M44/M45 and
+       M11/M12 arrays. The OTA core layout note lists every matched group's
+       centroid and says where a dummy is missing and why.
+     - ``make layout`` prints every centroid. The four stacks share
+       (42.135, 53.445) um. DRC, LVS and the planted layout fault pass in
+       ``signoff run signoff/ota_core.toml``. No mismatch run of the drawn
+       gradient has been made.
+   * - 20
+     - ``closed_loop``, ``dm_loop``, ``cm_loop``, ``cm_shift``, ``hd3`` and
+       ``noise`` rebuilt the amplifier without the channel's estimated wire
+       loads.
+     - low
+     - The subcircuit ``amplifier`` in ``design/tapvane.spice`` holds the
+       core, the feedback, the gain decode and the wire loads, and the
+       channel instantiates it. Every loop bench includes
+       ``benches/amplifier.inc``, which adds the next stages' loads.
+     - Every amplifier row of the sign-off run.
+   * - 21
+     - The mismatch, corner, crossing and model-record tables said "on the
+       schematic" for figures whose ``ota_core`` came from its extraction.
+     - low
+     - The table scripts read the run's netlists and name the source above
+       each table, as the datasheet's script does.
+     - ``tests/report.test`` and ``tests/records.test``, with a run folder of
+       each kind and one with neither netlist, which fails.
+   * - 22
+     - A shunt across the summing nodes at 14 dB would have raised the noise
+       gain over the gain to 2.26, so a code found at 20 dB would leave
+       1.2 mV at 3 sigma at 14 dB. The corners without mismatch cannot see
+       it.
+     - high
+     - A second Miller capacitor of 0.83 Cc with its own Rz is switched in
+       at 14 dB at the stage-1 side, and the logic applies a gain change
+       only in reset or after ``done``.
+     - Rows ``offset_gain_change_5`` and ``offset_gain_change_20``
+       (``gain_change``, 12 seeds at tt), ``dm_pm_gains`` at every corner,
+       and the gain-change cases of ``tests/logic``. The planted fault
+       ``lowgain_wrong_bit`` is caught by ``dm_pm_gains``.
+   * - 23
+     - The I/Q gain difference has a sigma of sqrt(2) su sqrt(1 + 1/N), so
+       today's 0.55 % unit gives 0.071 dB at 1 sigma.
+     - medium
+     - One res_high_po_5p73 unit of L 17 um for every resistor of the
+       channel, 0.247 % from the kit's mismatch model.
+     - A 400-unit Monte Carlo at tt gave 0.236 % (note on the resistor unit
+       sigma). Rows ``gain_step_low`` and ``gain_step_high`` over 12 seeds.
+       The I/Q match rows come with the pair and are pending.
+   * - 24
+     - The closed-loop phase at 1 MHz is about f/K with K = 8.2 MHz, so
+       2 % of bias mismatch between I and Q gives 0.59 deg at 3 sigma.
+     - medium
+     - Rows judged at 26 dB, and the reference mirrors grown about four
+       times or moved to nfet_01v8.
+     - Not built: the pair and its bias splitter are pending.
+   * - 25
+     - At 26 dB the loop is overdamped, so the bandwidth is 0.46 of the
+       gain-of-10 figure, about 4.1 MHz extracted, not 11/21 of it.
+     - low
+     - Budget of 3.5 MHz at 26 dB, with the switches' and larger units'
+       capacitance.
+     - Row ``cl_bw_gains`` at every corner: 4.23 MHz at ss_hot at a gain
+       of 20.

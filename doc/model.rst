@@ -106,7 +106,7 @@ would put the closed-loop bandwidth far too high.
 
 A0 is read at 100 Hz and w1 where the magnitude of A falls 3 dB. With G = A (1 + s/w1)/A0,
 the equation G (1 + s/w2) = 1 + s/wz is linear in 1/w2 and 1/wz, and is
-solved by least squares from beta FU/10 to 4 beta FU, the band around the
+solved by least squares from beta FU/3 to 4 beta FU, the band around the
 loop's crossing. A zero beyond a hundred times the second pole is left out.
 The DC gain terms come from operating points, because a DC sweep of the
 closed loop under the kit's compatibility mode needs gmin stepping at every

@@ -75,7 +75,7 @@ proc fit::read_columns {path columns} {
 # A0 is read at the lowest frequency and w1 where |A| falls 3 dB. With
 # G = A (1 + s/w1)/A0, the equation G (1 + s a) = 1 + s b is linear in
 # a = 1/w2 and b = 1/wz, and is solved by least squares over the band around
-# the loop's crossing, from beta fu/10 to 4 beta fu.
+# the loop's crossing, from beta fu/3 to 4 beta fu.
 proc fit::forward_path {rows rin rf rsource} {
     variable pi
     set input [expr {$rin + $rsource}]
@@ -109,7 +109,7 @@ proc fit::forward_path {rows rin rf rsource} {
     set fu [expr {$a0 * $f1}]
 
     # second pole and zero
-    set low [expr {$beta * $fu / 10.0}]
+    set low [expr {$beta * $fu / 3.0}]
     set high [expr {4.0 * $beta * $fu}]
     set saa 0.0
     set sab 0.0
