@@ -152,6 +152,59 @@ code 41 for +5.1 mV planted, with 5.105 mV before trim and 0.132 mV after.
    20 us (``channel`` in the ``build/plots/tt`` run, extracted core, other
    blocks schematic).
 
+Gain steps
+----------
+
+The gain from the input pins is set by ``g1 g0`` at the trim logic.
+
+=====  ====  ======  ============================================
+g1 g0  Gain  dB      Feedback
+=====  ====  ======  ============================================
+00     10    20      tap at 10 Rf units
+01     20    26      tap at 20 Rf units
+10     5     14      tap at 5 Rf units, second Miller capacitor in
+11     5     14      as 10
+=====  ====  ======  ============================================
+
+Rin is one resistor unit and Rf a string of 20 units, and each tap reaches
+the summing node through its own PMOS switch, with widths in proportion to
+the path's conductance. The trim step 2 Iu (Rin + Rs) and the input noise
+therefore do not move with the gain. The logic registers the pins. During
+reset the register follows them, so the search runs at the pins' gain. From
+the reset release until ``done`` it holds, and after ``done`` it follows the
+pins on the next rising edge of ``clk``. A change during the search
+therefore waits for ``done``, and the code found at one gain is kept at the
+others.
+
+The rows at the other gains are the project's own. All figures below are
+from ``signoff run signoff/tapvane.toml``, extracted core and other blocks
+schematic, at the five corners unless a row names the seeds.
+
+==============================================  ===========  =============  =============  ===========
+Row                                             Limit        Gain of 5      Gain of 10     Gain of 20
+==============================================  ===========  =============  =============  ===========
+Closed-loop bandwidth from the source, worst    >= 3 MHz     9.62 (ss_hot)  9.40 (ss_hot)  4.23 (ss_hot)
+DM phase margin, worst                          >= 55 deg    63.0 (ff_cold) 62.3 (ff_cold) 73.4 (ff_cold)
+CM phase margin, worst                          >= 45 deg    70.6 (ff_cold) 59.0 (ff_cold) 58.1 (ff_cold)
+HD3 at 1 Vpp and 1 MHz, worst                   <= -50 dBc   -66.5          -65.9          -63.0
+CM shift at 1 Vpp, worst                        <= 15 mV     3.47           3.43           3.41
+Gain from the pins against nominal, worst       +/-0.1 dB    -0.039         -0.052         -0.082
+Offset after trim, code found at 10, 12 seeds   <= 1 mV      0.210                         0.162
+Offset after a whole calibration, worst         <= 1 mV                     0.249          0.251
+==============================================  ===========  =============  =============  ===========
+
+The step from 5 to 10 is 6.005 to 6.017 dB and from 10 to 20 is 5.988 to
+6.003 dB over 12 seeds at tt (``gain_steps``, limit 5.97 to 6.07 dB). After
+a gain change the output, common mode included, is within 1 % of its final
+value within 0.164 us at worst (ss_hot, ``gain_change``, limit 1 us), for
+changes from 20 to 10, 10 to 5 and 5 to 20.
+
+.. figure:: closed_loop_gains.png
+
+   Closed-loop gain from the mixer source at tt at the three gains
+   (``closed_loop`` in the ``build/plots/gains`` run of ``make plots``,
+   extracted core, other blocks schematic).
+
 Trim range and step
 -------------------
 
@@ -160,8 +213,9 @@ The DAC has 63 unit current sources and a half unit, all copies of Iu, which
 two units from one summing node to the other, so the step at the input is
 2 Iu (Rin + Rs) and it tracks Rin over the corners. The specification asks
 for a 0.5 mV step and a range of +/-15.75 mV at the input. The ``dac_ref``
-bench of the sign-off run gives a step of 0.537 mV at tt with Rin taken as
-1 kOhm (schematic). The range is the ``trim_range`` row above, measured on
+bench of the sign-off run gives a step of 0.566 mV at tt with Rin taken as
+one unit with its switch, 1.096 kOhm (schematic), so the range is wider than
+asked at every corner. The range is the ``trim_range`` row above, measured on
 the whole channel at its end codes.
 
 Area
@@ -184,6 +238,7 @@ writes into its own run folder.
 
     signoff sim signoff/tapvane.toml closed_loop --samples 0 -j 2 --out build/plots/corners
     signoff sim signoff/tapvane.toml dm_loop cm_loop hd3 cm_shift channel --corner tt --samples 0 -j 2 --out build/plots/tt
+    signoff sim signoff/tapvane.toml closed_loop --corner tt --at gain=5,10,20 --samples 0 -j 2 --out build/plots/gains
 
 Every figure comes from the extracted core with the other blocks on their
 schematics.
@@ -336,11 +391,11 @@ only once in an instance, so a planted offset goes in through ``inp`` and
 Corner    File                         Macro                   Step (mV) Gain, DC    Bandwidth
                                                                          from source (MHz)
 ========= ============================ ======================= ========= =========== ==========
-tt        ``tapvane_rnm_tt.svh``       ``TAPVANE_RNM_TT``      0.537     9.483       11.31
-ss_cold   ``tapvane_rnm_ss_cold.svh``  ``TAPVANE_RNM_SS_COLD`` 0.526     9.531       11.37
-ss_hot    ``tapvane_rnm_ss_hot.svh``   ``TAPVANE_RNM_SS_HOT``  0.529     9.549       8.70
-ff_cold   ``tapvane_rnm_ff_cold.svh``  ``TAPVANE_RNM_FF_COLD`` 0.547     9.397       14.70
-ff_hot    ``tapvane_rnm_ff_hot.svh``   ``TAPVANE_RNM_FF_HOT``  0.547     9.409       11.15
+tt        ``tapvane_rnm_tt.svh``       ``TAPVANE_RNM_TT``      0.565     9.532       11.59
+ss_cold   ``tapvane_rnm_ss_cold.svh``  ``TAPVANE_RNM_SS_COLD`` 0.564     9.608       11.53
+ss_hot    ``tapvane_rnm_ss_hot.svh``   ``TAPVANE_RNM_SS_HOT``  0.556     9.595       9.07
+ff_cold   ``tapvane_rnm_ff_cold.svh``  ``TAPVANE_RNM_FF_COLD`` 0.575     9.449       14.79
+ff_hot    ``tapvane_rnm_ff_hot.svh``   ``TAPVANE_RNM_FF_HOT``  0.573     9.456       11.51
 ========= ============================ ======================= ========= =========== ==========
 
 The files come from the model bench's fit on the extracted ``ota_core`` with
@@ -354,18 +409,21 @@ Icarus.
 Not met
 -------
 
-Every row of the specification is met in the sign-off run named in the
-tables. Three budgets of the architecture are missed while the rows that they
-serve are met, and they stand on the pending list with their best figures. Each had at least three recorded attempts, and each is
-out of reach in this architecture.
+Every row of the specification and every row of the gain steps is met in
+the sign-off run named in the tables. Four budgets of the architecture are
+missed while the rows that they serve are met, and they stand on the pending
+list with their best figures. Each had at least three recorded attempts, and
+each is out of reach in this architecture. The I/Q pair is not built yet.
 
 =================== ============ ========= ==========================================
 Budget              Present      Budget    Best attempt with every row met
 =================== ============ ========= ==========================================
-Supply current, tt  1.070 mA     0.84 mA   0.996 mA, held by the gain-error row
+Supply current, tt  1.069 mA     0.84 mA   0.996 mA, held by the gain-error row
 Set point, 1 sigma  2.90 mV      2 mV      2.47 mV, at a CM margin of 45.6 deg
 CMFB tail, ss_cold  0.237 V      0.25 V    0.278 V, only past the gm/ID limit of 4.5
+DM margin, gain 10  63.0 deg     65 deg    64.3 deg with the old resistor unit
 =================== ============ ========= ==========================================
 
-The note on the amplifier budgets records the attempts, all on the
-schematic.
+The note on the amplifier budgets records the attempts at the first three
+budgets and the note on the tap switch width those at the DM margin, all on
+the schematic.

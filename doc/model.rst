@@ -146,14 +146,17 @@ other blocks on their schematics.
 ========= ============ ================= ======== ====== ======== =========
 Corner    Model (MHz)  Transistors (MHz) Error    A0     FU (MHz) FP2 (MHz)
 ========= ============ ================= ======== ====== ======== =========
-tt        11.31        11.52             1.8 %    2441   74.8     27.7
-ss_cold   11.37        11.51             1.3 %    2646   76.9     26.0
-ss_hot    8.70         8.84              1.6 %    2523   61.3     25.3
-ff_cold   14.70        15.04             2.2 %    2320   91.2     30.6
-ff_hot    11.15        11.44             2.5 %    1769   72.4     29.4
+tt        11.59        12.00             3.5 %    2515   74.4     21.3
+ss_cold   11.53        11.97             3.7 %    2734   76.5     19.7
+ss_hot    9.07         9.40              3.6 %    2596   61.1     19.0
+ff_cold   14.79        15.27             3.2 %    2392   90.7     24.1
+ff_hot    11.51        11.94             3.6 %    1824   72.0     23.2
 ========= ============ ================= ======== ====== ======== =========
 
-The model is low by 1.3 % to 2.5 % at every corner. Its output load ends Rf
+The model is low by 3.2 % to 3.7 % at every corner, against 1.3 % to 2.5 %
+before the gain steps. Its feedback holds R_IN and R_F but not the tap
+switches' Ron and capacitance, which are the likely cause; no run has
+separated them. Its output load ends Rf
 at ``vcm`` rather than at the summing node, which carries a small signal,
 and its second pole stands for the input pole and the core's own second
 pole together.
@@ -197,5 +200,5 @@ leaves the half unit on after ``done`` gave 411 on a patched copy of the
 tree through ``benches/logic.tcl``, as it did in the last
 ``signoff run signoff/tapvane.toml`` before the gain register.
 The planted circuit fault, the OTA bias branch at a quarter of its width,
-takes the model's bandwidth to 1.78 MHz to 2.77 MHz over the corners, below
-the 3 MHz of ``model_cl_bw``.
+takes the model's bandwidth to 1.82 MHz to 2.83 MHz over the corners, below
+the 3 MHz of ``model_cl_bw``, in the faults check of the same sign-off run.

@@ -193,8 +193,9 @@ Results
 -------
 
 The reference figures come from the sign-off run of the whole configuration
-on the schematic, made after the resistor unit was widened, which moved the
-reference's margin at tt from 77.1 to 75.2 deg. The comparator figures come
+with the gain steps (the reference on its schematic). The 0.25 % resistor
+unit of the gain steps, res_high_po_5p73 of L 17 um, moved the reference's
+margin at tt from 75.2 to 67.3 deg. The comparator figures come
 from ``signoff sim signoff/tapvane.toml comparator --corner tt --samples 12
 -j 2`` on the schematic, from the same command with ``--samples 100``
 (15 min 38 s of wall time on two cores), and from it with ``--samples 0`` at
@@ -203,11 +204,11 @@ each corner.
 =========================  ====================  ================================
 Figure                     Value                 Bench
 =========================  ====================  ================================
-Reference phase margin     75.2 deg at tt,       ``dac_ref`` (row at least 45)
-                           73.3 deg at ss_cold
-Reference crossover        6.07 MHz              ``dac_ref`` at tt
-Iu                         255.9 nA              ``dac_ref``, mean over 63.5 units
-Step 2 Iu (Rin + 50 Ohm)   0.537 mV              ``dac_ref``, Rin taken as 1 kOhm
+Reference phase margin     67.3 deg at tt,       ``dac_ref`` (row at least 45)
+                           63.0 deg at ss_cold
+Reference crossover        5.98 MHz              ``dac_ref`` at tt
+Iu                         247.1 nA              ``dac_ref``, mean over 63.5 units
+Step 2 Iu (Rin + 50 Ohm)   0.566 mV              ``dac_ref``, Rin one unit and its switch
 Comparator offset          -1.12 to +1.58 mV     ``comparator``, 12 seeds
 Offset mean, sigma         +0.20 mV, 0.70 mV     ``comparator``, 12 seeds
 Mean -/+ 3 sigma           -1.91 to +2.31 mV     ``comparator``, 12 seeds

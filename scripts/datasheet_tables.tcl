@@ -13,6 +13,7 @@ namespace eval datasheet {
     # bench stops the script until it is placed.
     variable groups {
         "Amplifier"
+        "Gain steps"
         "Trim and calibration"
         "Real-number model"
         "Trim logic"
@@ -27,6 +28,8 @@ namespace eval datasheet {
         supply       {"Amplifier" core}
         startup      {"Amplifier" core}
         headroom_op  {"Amplifier" core}
+        gain_steps   {"Gain steps" core}
+        gain_change  {"Gain steps" core}
         trim_range   {"Trim and calibration" core}
         channel      {"Trim and calibration" core}
         channel_neg  {"Trim and calibration" core}
@@ -45,8 +48,8 @@ namespace eval datasheet {
 # CONFIGURATION
 # The [[spec]] rows of a configuration and of the files it includes, in the
 # order that signoff lists them. Only the TOML that the configurations use
-# is read: one key = value a line, with strings, numbers, booleans and
-# one-line arrays. Anything else stops the script.
+# is read: one key = value a line, with strings, numbers, booleans, one-line
+# arrays and one-line inline tables. Anything else stops the script.
 proc datasheet::spec_rows {path} {
     variable root
     set rows {}
@@ -96,6 +99,16 @@ proc datasheet::value {text place} {
     }
     if {[string is double -strict $text]} {
         return $text
+    }
+    if {[regexp {^\{(.*)\}$} $text -> inside]} {
+        set table {}
+        foreach {- key item} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\[[^\]]*\]|"[^"]*"|[^,]+)} $inside] {
+            dict set table $key [value [string trim $item] $place]
+        }
+        if {[dict size $table] == 0 && [string trim $inside] ne ""} {
+            error "$place: cannot read the inline table $text"
+        }
+        return $table
     }
     if {[regexp {^\[(.*)\]$} $text -> inside]} {
         set items {}
@@ -156,6 +169,15 @@ proc datasheet::worst {measured limit} {
     return $worst
 }
 
+# The condition of a row with at = {...}, "gain=5" of "tt gain=5", or the
+# empty string for a plain corner, a sample or a statistic of the samples
+proc datasheet::condition {where} {
+    if {[string match "* sample *" $where] || [report::sampled $where]} {
+        return ""
+    }
+    join [lrange [split $where " "] 1 end] " "
+}
+
 # "tt sample 6" of 12 samples reads "tt sample 6 of 12"
 proc datasheet::place {where count} {
     if {[string match "* sample *" $where]} {
@@ -191,7 +213,15 @@ proc datasheet::tables {config run} {
         }
         dict lappend found $name [list $where $value]
     }
-    set corners [report::corners $entries]
+    # A row with at = {...} prints where as "CORNER key=value". Its values
+    # go on one line for each condition, under the plain corners.
+    set corners {}
+    foreach corner [report::corners $entries] {
+        set corner [lindex [split $corner " "] 0]
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+    }
 
     foreach group $groups {
         dict set grouped $group {}
@@ -225,20 +255,23 @@ proc datasheet::tables {config run} {
             set label "$about (``$name``[expr {[dict exists $row stretch] && [dict get $row stretch] ? {, stretch} : {}}])"
             set measured [expr {[dict exists $found $name] ? [dict get $found $name] : {}}]
 
-            set at_corner {}
             set samples 0
+            set conditions {}
             foreach entry $measured {
                 lassign $entry where value
+                set condition [condition $where]
+                if {![dict exists $conditions $condition]} {
+                    dict set conditions $condition {}
+                }
                 if {[string match "* sample *" $where]} {
                     incr samples
                 } elseif {![report::sampled $where]} {
-                    dict set at_corner $where [report::number $value]
+                    dict set conditions $condition [lindex [split $where " "] 0] [report::number $value]
                 }
             }
 
             if {[llength $measured] == 0} {
-                set worst_cell "not measured"
-                set margin_cell ""
+                dict set conditions "" {}
             } elseif {$limit eq "no limit"} {
                 if {[llength $measured] != 1} {
                     error "row $name has no limit and more than one value"
@@ -247,15 +280,11 @@ proc datasheet::tables {config run} {
                 if {![report::same $value $printed]} {
                     error "row $name: [report::number $value] differs from the worst in table.md ($printed)"
                 }
-                set worst_cell "[report::number $value] ([place $where $samples])"
-                set margin_cell "no limit"
             } else {
                 lassign [worst $measured $limit] where value margin
                 if {![report::same $value $printed]} {
                     error "row $name: the worst [report::number $value] differs from the worst in table.md ($printed)"
                 }
-                set worst_cell "[report::number $value] ([place $where $samples])"
-                set margin_cell [format %+.4g $margin]
             }
 
             if {$limit eq "no limit" && $unit ne ""} {
@@ -263,11 +292,35 @@ proc datasheet::tables {config run} {
             } else {
                 set limit_cell [string trim "$limit $unit"]
             }
-            lappend lines "   * - $label" "     - $limit_cell"
-            foreach corner $corners {
-                lappend lines [string trimright "     - [expr {[dict exists $at_corner $corner] ? [dict get $at_corner $corner] : {}}]"]
+            dict for {condition at_corner} $conditions {
+                set own {}
+                foreach entry $measured {
+                    if {[condition [lindex $entry 0]] eq $condition} {
+                        lappend own $entry
+                    }
+                }
+                if {[llength $own] == 0} {
+                    set worst_cell "not measured"
+                    set margin_cell ""
+                } elseif {$limit eq "no limit"} {
+                    lassign [lindex $own 0] where value
+                    set worst_cell "[report::number $value] ([place $where $samples])"
+                    set margin_cell "no limit"
+                } else {
+                    lassign [worst $own $limit] where value margin
+                    set worst_cell "[report::number $value] ([place $where $samples])"
+                    set margin_cell [format %+.4g $margin]
+                }
+                set line_label $label
+                if {$condition ne ""} {
+                    set line_label "$label, [string map {= " "} $condition]"
+                }
+                lappend lines "   * - $line_label" "     - $limit_cell"
+                foreach corner $corners {
+                    lappend lines [string trimright "     - [expr {[dict exists $at_corner $corner] ? [dict get $at_corner $corner] : {}}]"]
+                }
+                lappend lines "     - $worst_cell" [string trimright "     - $margin_cell"] "     - $source"
             }
-            lappend lines "     - $worst_cell" [string trimright "     - $margin_cell"] "     - $source"
         }
         lappend lines ""
     }

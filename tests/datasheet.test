@@ -81,13 +81,31 @@ test worst-maximum-order {the highest value is worst against a maximum, in eithe
 # CONFIGURATION
 test config-rows {included rows come first, in the order of the files} -body {
     lmap row [datasheet::spec_rows $config] {dict get $row name}
-} -result {bandwidth shift margin hd3 model_bw gain offset spread noise comparator reset setup}
+} -result {bandwidth shift margin hd3 model_bw gain offset spread noise comparator reset setup bandwidth_gains}
 
 test config-values {strings keep a #, comments and arrays are read} -body {
     set rows [datasheet::spec_rows $config]
     list [dict get [lindex $rows 5] about] [dict get [lindex $rows 5] max] \
         [dict get [lindex $rows 10] corners] [dict get [lindex $rows 7] stretch]
 } -result {{Tone gain over 10 Rin/(Rin + Rs), case #1} 1.03 tt 1}
+
+test config-inline-table {an inline table of conditions is read as a dict} -body {
+    set row [lindex [datasheet::spec_rows $config] end]
+    list [dict get $row at gain] [dict get $row at vdd]
+} -result {{5 20} 1.8}
+
+test config-inline-garbled {an inline table that is not key = value fails} -body {
+    set path [file join $scratch inline.toml]
+    write_text $path "\[\[spec\]\]\nname = \"gain\"\nfigure = \"closed_loop.bw_mhz\"\nat = {gain 5}\n"
+    datasheet::spec_rows $path
+} -returnCodes error -match glob -result {*inline.toml:4: cannot read*}
+
+# A row with conditions gets one line for each, under the plain corners, and
+# each line's worst is its own.
+test table-conditions {each condition of a row has its own line and worst} -body {
+    list [row_cells $table bandwidth_gains] \
+        [regexp {bandwidth_gains``\), gain 20\n} $table]
+} -result {{{at least 3 MHz} 12.4 9.6 {9.6 (ss_hot gain=5)} +6.6 {extracted core, other blocks schematic}} 1}
 
 test config-garbled {a line that is not key = value fails} -body {
     set path [file join $scratch garbled.toml]
@@ -185,8 +203,8 @@ test run-garbled-value {a value that is not a number fails} -body {
 } -returnCodes error -match glob -result {*cannot read line: shift,tt,twelve*}
 
 test run-row-missing {table.md with a row less fails} -body {
-    datasheet::tables $config [altered fewer {spec/table.md {"| Setup slack | at least 0 |  | ns |  |  |  | not measured |" ""}}]
-} -returnCodes error -match glob -result {*12 rows and table.md 11*}
+    datasheet::tables $config [altered fewer {spec/table.md {"| Closed-loop bandwidth at gains of 5 and 20 | at least 3 | 4.2 | MHz | ss_hot gain=20 | 4.2 | 12.4 | met on the schematic |\n" ""}}]
+} -returnCodes error -match glob -result {*13 rows and table.md 12*}
 
 test run-other-words {table.md from another configuration fails} -body {
     datasheet::tables $config [altered words {spec/table.md {"| HD3 at 1 Vpp |" "| HD2 at 1 Vpp |"}}]

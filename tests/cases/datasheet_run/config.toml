@@ -65,3 +65,11 @@ unit = "ns"
 corners = ["tt"]
 reason = "the flow times its own corners"
 about = "Setup slack"
+
+[[spec]]
+name = "bandwidth_gains"
+figure = "closed_loop.bw_mhz"
+min = 3
+unit = "MHz"
+at = {gain = [5, 20], vdd = 1.8}
+about = "Closed-loop bandwidth at gains of 5 and 20"

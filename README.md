@@ -69,75 +69,94 @@ every corner.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Closed-loop bandwidth, gain of 10 | >= 3 MHz | 11.52 MHz | 8.84 MHz | ss_hot |
-| Differential-loop phase margin | >= 55 deg | 69.1 deg | 66.5 deg | ff_cold |
-| Common-mode-loop phase margin | >= 45 deg | 64.3 deg | 60.5 deg | ff_cold |
-| Trim reference phase margin | >= 45 deg | 75.2 deg | 73.3 deg | ss_cold |
-| Trim range at the input, shorter end | >= 15.75 mV | 16.79 mV | 16.44 mV | ss_cold |
-| Offset after trim, 12 seeds | <= 1 mV | | 0.272 mV | tt seed 5 |
-| Offset before trim, sigma of 12 seeds | reported | 0.355 mV | | |
-| Whole channel, offset after start-up and trim | <= 1 mV | 0.132 mV | 0.231 mV | ff_cold |
+| Closed-loop bandwidth, gain of 10 | >= 3 MHz | 12.00 MHz | 9.40 MHz | ss_hot |
+| Differential-loop phase margin | >= 55 deg | 64.7 deg | 62.3 deg | ff_cold |
+| Common-mode-loop phase margin | >= 45 deg | 62.8 deg | 59.0 deg | ff_cold |
+| Trim reference phase margin | >= 45 deg | 67.3 deg | 63.0 deg | ss_cold |
+| Trim range at the input, shorter end | >= 15.75 mV | 17.66 mV | 17.37 mV | ss_hot |
+| Offset after trim, 12 seeds | <= 1 mV | | 0.177 mV | tt seed 11 |
+| Offset before trim, sigma of 12 seeds | reported | 0.356 mV | | |
+| Whole channel, offset after start-up and trim | <= 1 mV | 0.165 mV | 0.249 mV | ss_hot |
 | Output CM shift at 1 Vpp | <= 15 mV | 0.75 mV | 3.43 mV | ss_hot |
-| Output CM shift at 1 Vpp, 12 seeds | <= 15 mV | | 7.06 mV | tt seed 12 |
-| HD3 at 1 Vpp and 1 MHz | <= -50 dBc | -74.2 dBc | -65.8 dBc | ss_hot |
-| Supply current, trim idle | <= 1.2 mA | 1.070 mA | | tt only |
-| Start-up from the supply ramp | <= 5 us | 0.97 us | 1.06 us | ss_hot |
-| Start-up, 12 seeds | <= 5 us | | 1.03 us | tt seed 12 |
-| Input noise at 1 MHz (stretch) | <= 15 nV/rtHz | 11.4 | 13.6 | ss_hot |
-| Gain error from the pins (stretch) | <= 0.5 % | 0.45 % | | tt only |
+| Output CM shift at 1 Vpp, 12 seeds | <= 15 mV | | 7.11 mV | tt seed 8 |
+| HD3 at 1 Vpp and 1 MHz | <= -50 dBc | -74.7 dBc | -65.9 dBc | ss_hot |
+| Supply current, trim idle | <= 1.2 mA | 1.069 mA | | tt only |
+| Start-up from the supply ramp | <= 5 us | 0.96 us | 1.06 us | ss_hot |
+| Start-up, 12 seeds | <= 5 us | | 1.01 us | tt seed 3 |
+| Input noise at 1 MHz (stretch) | <= 15 nV/rtHz | 11.6 | 13.7 | ss_hot |
+| Gain error from the pins (stretch) | <= 0.5 % | 0.43 % | | tt only |
 | Tone gain over 10 Rin/(Rin + Rs) | 0.97 to 1.03 | 0.995 | 0.993 | ff_hot |
 | Search end against the nearest code, +5.1 mV and -5.1 mV | 0 codes | 0 and 0 | | tt only |
-| Residual after trim, +5.1 mV and -5.1 mV | <= 0.57 mV | 0.132 and 0.129 mV | | tt only |
-| Residual after trim, +15.5 mV and -15.5 mV | <= 1 mV | | 0.234 and 0.041 mV | ff_cold, ss_hot |
+| Residual after trim, +5.1 mV and -5.1 mV | <= 0.57 mV | 0.165 and 0.127 mV | | tt only |
+| Residual after trim, +15.5 mV and -15.5 mV | <= 1 mV | | 0.135 and 0.202 mV | ff_cold, ss_hot |
 | Top sense device VDS - VDSAT at the 1.15 V peak | >= 50 mV | 348 mV | 67.9 mV | ss_cold |
 | Comparator offset, 12 seeds | within +/-3 mV | | +1.58 mV | tt seed 9 |
 | Comparator offset, mean -/+ 3 sigma of 12 seeds | within +/-2.5 mV | | -1.91 to +2.31 mV | tt |
 | Comparator offset, mean of 12 seeds | within +/-0.5 mV | | +0.20 mV | tt |
-| Trim DAC DNL | <= 0.3 LSB | 0.017 LSB | 0.031 LSB | ss_cold |
-| Trim DAC DNL, 12 seeds | <= 0.3 LSB | | 0.109 LSB | tt seed 5 |
-| Trim error left by the unit current settling | <= 0.027 mV | 0.0002 mV | 0.0013 mV | ss_hot |
-| Model's closed-loop bandwidth | >= 3 MHz | 11.31 MHz | 8.70 MHz | ss_hot |
-| Model against the transistors' bandwidth | <= 10 % | 1.8 % | 2.5 % | ff_hot |
-| Failed checks of the logic's bench around the model (Icarus) | 0 | 0 of 1563 | | |
+| Trim DAC DNL | <= 0.3 LSB | 0.017 LSB | 0.030 LSB | ss_cold |
+| Trim DAC DNL, 12 seeds | <= 0.3 LSB | | 0.110 LSB | tt seed 5 |
+| Trim error left by the unit current settling | <= 0.027 mV | 0.0002 mV | 0.0017 mV | ss_hot |
+| Model's closed-loop bandwidth | >= 3 MHz | 11.59 MHz | 9.07 MHz | ss_hot |
+| Model against the transistors' bandwidth | <= 10 % | 3.5 % | 3.7 % | ss_cold |
+| Failed checks of the logic's bench around the model (Icarus) | 0 | 0 of 1890 | | |
 | Trim logic outputs unknown after reset (Icarus) | 0 | 0 | | |
-| Trim logic after OpenROAD: violations, setup and hold slack | 0, >= 0, >= 0 | 0, 98.4 ns, 0.199 ns | | slow and fast, 5 % derate |
+| Trim logic after OpenROAD: violations, setup and hold slack | 0, >= 0, >= 0 | 0, 98.4 ns, 0.210 ns | | slow and fast, 5 % derate |
+
+The rows at the other gains are the project's own, from the same run.
+
+| Row at gains of 5 and 20 | Limit | Gain of 5, tt | Gain of 20, tt | Worst |
+|---|---|---|---|---|
+| Closed-loop bandwidth from the source | >= 3 MHz | 12.41 MHz | 5.39 MHz | 4.23 MHz, 20, ss_hot |
+| Differential-loop phase margin | >= 55 deg | 65.5 deg | 74.7 deg | 63.0 deg, 5, ff_cold |
+| Common-mode-loop phase margin | >= 45 deg | 73.2 deg | 62.2 deg | 58.1 deg, 20, ff_cold |
+| HD3 at 1 Vpp and 1 MHz | <= -50 dBc | -73.2 dBc | -73.2 dBc | -63.0 dBc, 20, ss_hot |
+| Output CM shift at 1 Vpp | <= 15 mV | 0.75 mV | 0.75 mV | 3.47 mV, 5, ss_hot |
+| Whole channel calibrating at 20, offset after trim | <= 1 mV | | 0.165 mV | 0.251 mV, ss_hot |
+| Gain from the pins against 5, 10 and 20 | +/-0.1 dB | -0.027 dB | -0.061 dB | -0.082 dB, 20, ff_hot |
+| Step 5 to 10 and 10 to 20, 12 seeds | 5.97 to 6.07 dB | | | 6.005 to 6.017 and 5.988 to 6.003 dB |
+| Offset at 5 and 20 with the code found at 10, 12 seeds | <= 1 mV | | | 0.210 and 0.162 mV, tt seed 11 |
+| Output settled within 1 % after a gain change | <= 1 us | 0.126 us | | 0.164 us, ss_hot |
 
 The loop margins are measured in their decks from the two injections with
 complex `let` and `meas ac`, and HD3 with `fourier` over the last whole
 period. The channel benches start from a 1 us supply ramp. At tt with
-+5.1 mV planted the search ends at code 41 and with -5.1 mV at code 22, the
++5.1 mV planted the search ends at code 40 and with -5.1 mV at code 22, the
 codes nearest to the untrimmed offset. The gain is 9.96 from the pins and
-9.48 from the mixer's 50 Ohm (`closed_loop` at tt, extracted core).
+9.52 from the mixer's 50 Ohm (`closed_loop` at tt, extracted core).
 
-The run's three planted faults are caught: the comparator's inputs swapped
+The run's four planted faults are caught: the comparator's inputs swapped
 in the channel (`function_tt`), the OTA bias branch drawn at a quarter of
-its width (`model_cl_bw`, the model's bandwidth falls to 1.78 MHz at
-ss_hot) and the half unit left on after `done` (`logic_bench`, 411 failed
-checks).
+its width (`model_cl_bw`, the model's bandwidth falls to 1.82 MHz at
+ss_hot), the half unit left on after `done` (`logic_bench`) and the 14 dB
+capacitors' switch decoded from `gain0` instead of `gain1` (`dm_pm_gains`,
+48.4 deg at ff_cold at a gain of 5 in a run of that bench on a patched
+copy).
 
 The drawn core has its own configuration, `signoff/ota_core.toml`, whose run
 ends SIGNOFF PASS: zero DRC errors in the KLayout deck and Magic's full
-rules, an LVS match, 47,826 um2, and an open-loop unity-gain frequency of
-99.0 MHz at worst (ff_hot) against the 45 MHz row, on the extraction. Its
+rules, an LVS match, 47,826 um2, and a gain-bandwidth on the one-pole slope
+(|A| f at 1 MHz, inputs driven through the summing nodes' impedance) of
+60.9 MHz at worst (ss_hot) against the 45 MHz row, on the extraction. Its
 planted layout fault (a drain strap of the input quad on the other side) is
 caught by LVS.
 
-`make mismatch` ran `channel`, `cm_shift`, `comparator` and `startup` at tt
-over 100 fixed seeds, and `make crossings` ran the block benches at six
+`make mismatch` runs `channel`, `cm_shift`, `comparator` and `startup` at tt
+over 100 fixed seeds, and `make crossings` runs the block benches at six
 crossings of the corner ranges. Their tables are records, misses included.
 `make records` runs the model at each corner's fit for the whole trim
 transfer, the calibration of planted offsets across and beyond the range and
 a long output spectrum, and writes the table Model records, misses included.
+The crossings and model records were run again on the present cells. The
+table Mismatch over 100 seeds was not: it comes from the channel before the
+gain steps and the new resistor unit.
 
-`signoff/pending` holds three budgets of the architecture that are missed
-while the rows they serve are met: the supply current (1.070 mA against
-0.84 mA), the spread of the CM set point over mismatch and the CMFB tail
-node at ss_cold. Each has at least three recorded attempts in the note on
-the amplifier budgets and stands with its best figure. Two rows that the
-specification holds at typical only are missed at the crossings (the supply
-current, 1.217 mA at ff, 1.98 V, 85 C with the passives high, and the gain
-error, 0.622 % at ff, 1.62 V, 85 C with the passives low). The crossings
-table records them, and no limit judges them there.
+`signoff/pending` holds four budgets of the architecture that are missed
+while the rows they serve are met: the supply current (1.069 mA against
+0.84 mA), the spread of the CM set point over mismatch, the CMFB tail node
+at ss_cold and the DM margin at a gain of 10 (63.0 deg against 65 deg at tt
+on the schematic). Each has at least three recorded attempts and stands with
+its best figure. It also lists the I/Q pair, which is not built yet.
+CROSSINGS_PLACEHOLDER
 
 ## Running it
 

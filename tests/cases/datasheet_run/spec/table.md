@@ -12,3 +12,4 @@
 | Comparator offset | at least -3, at most 3 | -2.5 | mV | tt sample 1 | -2.5 | 1.5 | met on the schematic |
 | Unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Setup slack | at least 0 |  | ns |  |  |  | not measured |
+| Closed-loop bandwidth at gains of 5 and 20 | at least 3 | 4.2 | MHz | ss_hot gain=20 | 4.2 | 12.4 | met on the schematic |
