@@ -143,7 +143,7 @@ synchroniser flop metastable, and the sequence then starts one period
 later. In the channel bench the clock rises at 0.5 us plus whole microseconds and reset
 is released at 3.0 us, which puts edge 1 at 3.5 us and edge 15 at 17.5 us.
 The ``channel`` run of ``make plots`` at tt gives ``done`` at 17.504 us and
-code 41 for +5.1 mV planted, with 5.105 mV before trim and 0.132 mV after.
+code 40 for +5.1 mV planted, with 5.104 mV before trim and 0.165 mV after.
 
 .. figure:: calibration.png
 
@@ -246,7 +246,7 @@ schematics.
 .. figure:: closed_loop.png
 
    Closed-loop gain from the mixer source at the five corners (``closed_loop``
-   in the ``build/plots/corners`` run). At tt the gain is 9.48 from the source
+   in the ``build/plots/corners`` run). At tt the gain is 9.52 from the source
    and 9.96 at the pins.
 
 .. figure:: loop_gain.png

@@ -156,7 +156,13 @@ while the rows they serve are met: the supply current (1.069 mA against
 at ss_cold and the DM margin at a gain of 10 (63.0 deg against 65 deg at tt
 on the schematic). Each has at least three recorded attempts and stands with
 its best figure. It also lists the I/Q pair, which is not built yet.
-CROSSINGS_PLACEHOLDER
+Two rows that the specification holds at typical only are missed at the
+crossings (the supply current, 1.216 mA at ff, 1.98 V, 85 C with the
+passives high, and the gain error, 0.607 % at ff, 1.62 V, 85 C with the
+passives low). The crossings table records them, and no limit judges them
+there. The rows at gains of 5 and 20 whose benches the crossings run (loop,
+HD3, CM shift and the channel at 20) are met there; `gain_steps` and
+`gain_change` were not run at the crossings.
 
 ## Running it
 
@@ -191,18 +197,20 @@ Other targets write records and documents, and are not run by CI:
 | `make optable` | the amplifier's operating-point table |
 | `make mismatch` | the table Mismatch over 100 seeds |
 | `make crossings` | the table Crossings of the corner ranges |
+| `make model_files` | each corner's model parameters in `model/`, from the last `signoff run` |
 
 `klayout -zz -r layout/png.py` redraws `doc/ota_core_layout.png` (KLayout runs
 only Python and Ruby macros, so this one script is not Tcl).
 
 ## Run times
 
-On this machine (8 cores, 23 GB), `.ci/run` on a clean clone took 11 min 19 s
-of wall time and 56.7 min of CPU time, nearly all of it in the two `signoff
-run`s, which run the benches in parallel, and about 80 s in the OpenROAD
-flow of `make all`. The whole-channel transient (28 us at tt from a supply
-ramp, with the logic in d_cosim and the extracted core) took 23 s of CPU
-time at tt, within the 60 s budget of a run, and the `model` bench 16 s
-(both run again by hand from the folders of the final `signoff run`). `make mismatch` took about 42 min of wall time on 7 cores,
-`make crossings` about 5 min on 5, and `make records` and `make plots`
-about 3 min each on 2.
+On this machine (8 cores, 23 GB), `.ci/run` on a clean clone took CI_WALL
+of wall time, nearly all of it in the two `signoff run`s, which run the
+benches in parallel, and about 80 s in the OpenROAD flow of `make all`. The
+whole-channel transient (28 us at tt from a supply ramp, with the logic in
+d_cosim and the extracted core) took 25 s of CPU time at tt, within the 60 s
+budget of a run, and `gain_change` (38.5 us) 31 s, both ngspice alone on the
+decks of a `signoff sim` run. `make crossings` took about 9 min of wall time
+on 5 cores and `make records` and `make plots` about 4 min each on 2, run
+side by side. `make mismatch` took about 42 min on 7 cores when it was last
+run, before the gain steps.
