@@ -48,8 +48,8 @@ proc expected_gbw {a0 pole rout {zero 1e14} {flat 1e15}} {
     set g [expr {1/10e3 + 1/11e3}]
     set b [expr {$w*1e-12}]
     set divider [expr {1/hypot(1 + $rout*$g, $rout*$b)}]
-    set lead [expr {hypot(1, $f/$zero)/hypot(1, $f/$flat)}]
-    set magnitude [expr {$a0/hypot(1, $f/$pole)*$lead*$divider}]
+    set boost [expr {hypot(1, $f/$zero)/hypot(1, $f/$flat)}]
+    set magnitude [expr {$a0/hypot(1, $f/$pole)*$boost*$divider}]
     return [expr {$magnitude*$f/1e6}]
 }
 

@@ -9,10 +9,10 @@ rinternal internal vss {a0/1m}
 cinternal internal vss {1m/(6.283185307*pole*a0)}
 
 * ZERO AND POLE
-* A lead network scaled back to unity at DC.
-elead lead vss internal vss {flat/zero}
-rseries lead level {1k*(flat/zero - 1)}
-cseries lead level {1/(6.283185307*zero*1k*(flat/zero - 1))}
+* A zero below a pole, scaled back to unity at DC.
+eboost boost vss internal vss {flat/zero}
+rseries boost level {1k*(flat/zero - 1)}
+cseries boost level {1/(6.283185307*zero*1k*(flat/zero - 1))}
 rshunt level vss 1k
 
 bdrivep drivep vss v = v(vcm) + v(level)/2
