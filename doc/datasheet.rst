@@ -286,6 +286,8 @@ note gives the equations, the parameters and the fit. The model rows in the
 tables above (``model_cl_bw`` and ``model_bw``) come from that bench, and
 ``logic_bench`` from the self-checking testbench in which ``trim_sar``
 calibrates the model.
+The model holds the gain of 10 only, and its testbench keeps the gain pins
+at 00. The gains of 5 and 20 are not in it yet.
 
 Records too long for sign-off use the model at each corner's fit: the trim
 transfer over every code, the calibration over planted offsets beyond the
