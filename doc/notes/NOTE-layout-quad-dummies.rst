@@ -20,3 +20,9 @@ The quad's dummies are separate two-finger devices beside each row, with
 gate, drain, source and bulk on ``vss``. Devices whose source is a supply
 keep their dummies in the same diffusion, tied to the source. The match then
 passed.
+
+The dummies later added at the ends of the M44 and M45 arrays have gate,
+drain and source on ``cp`` or ``cn`` and their bulk on ``vdd``, and the LVS
+of ``signoff run signoff/ota_core.toml`` drops them as well and matches. So
+three terminals on one net are enough there, and the rule above is the
+case we met first, not the only one.
