@@ -40,8 +40,14 @@ let gain5 = mean(at5)
 let gain10 = mean(at10)
 let gain20 = mean(at20)
 
-* A gain far from its setting means the switches did not select it.
-if abs(gain5/5 - 1) > 0.1 or abs(gain10/10 - 1) > 0.1 or abs(gain20/20 - 1) > 0.1
+* A gain far from its setting means the switches did not select it. An
+* empty value makes every comparison false, so the check is passed only by
+* setting a flag.
+let selected = 0
+if abs(gain5/5 - 1) <= 0.1 and abs(gain10/10 - 1) <= 0.1 and abs(gain20/20 - 1) <= 0.1
+  let selected = 1
+end
+if selected = 0
   echo "gain_steps: the gains $&gain5, $&gain10 and $&gain20 are not within 10% of 5, 10 and 20"
   quit 1
 end

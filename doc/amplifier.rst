@@ -222,9 +222,10 @@ prints ``gain_err_db``.
 Results at the three gains
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The worst figure over the five corners, from ``signoff sim
-signoff/tapvane.toml closed_loop dm_loop cm_loop hd3 cm_shift -j 3`` with
-``ota_core`` from its extraction and the other leaves on their schematics:
+The worst figure over the five corners, from ``signoff run
+signoff/tapvane.toml`` (benches ``closed_loop``, ``dm_loop``, ``cm_loop``,
+``hd3``, ``cm_shift`` and ``gain_steps``) with ``ota_core`` from its
+extraction and the other leaves on their schematics:
 
 =========================  =================  =================  =================
 Figure                     Gain of 5          Gain of 10         Gain of 20

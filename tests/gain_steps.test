@@ -57,6 +57,12 @@ test gain-steps-garbled {a garbled gain fails the deck} -body {
     list [expr {$status != 0}] [figure $log step_low_db]
 } -result {1 {}}
 
+# A gain read as an empty value once passed every comparison silently.
+test gain-steps-empty {a gain read as an empty value fails the deck} -body {
+    lassign [run_bench benches/gain_steps.sp $amplifier {"let gain5 = mean(at5)" "let gain5 = at5[0]"}] status log
+    list $status [figure $log step_low_db] [regexp {not within 10%} $log]
+} -result {1 {} 1}
+
 if {$tcltest::numTests(Failed) == 0} {
     file delete -force $scratch
 }
