@@ -495,14 +495,19 @@ centred_row {XM10 M10} $base1
 set upper1 [expr {[g XM10 top] + 0.6}]
 centred_row {XM6 M6 XM7 M7} $upper1
 set top1 [band_top {XM6 XM7}]
+# a square MIM capacitor of the kit's generator, centred at (x, y)
+proc place_mim {name side x y} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x] [grid $y]
+    identify $name
+    set ::cap($name) $x
+}
+
 set cap_y [expr {$base1 + 14.2}]
 foreach {name side} {XC1 -1 XC2 1} {
     set x [expr {$side*84.0}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_side l $cap_side]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x] [grid $cap_y]
-    identify $name
-    set cap($name) $x
+    place_mim $name $cap_side $x $cap_y
     set plate [expr {$side < 0 ? "zp" : "zn"}]
     lappend shapes [list m3 $plate [expr {$x - 14.43}] [expr {$cap_y - 13.7}] [expr {$x + 14.43}] [expr {$cap_y + 13.7}]]
 }
@@ -512,11 +517,7 @@ foreach {name side} {XC1 -1 XC2 1} {
 set s1_drop [expr {[col XM7 [lindex [drains XM7] 1]] - 0.6}]
 foreach {name side} {XC3 -1 XC4 1} {
     set x [expr {$side*$s1_drop/2.0}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap2_side l $cap2_side]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x] [grid $cap_y]
-    identify $name
-    set cap($name) $x
+    place_mim $name $cap2_side $x $cap_y
     set plate [expr {$side < 0 ? "z2p" : "z2n"}]
     set top [expr {$side < 0 ? "wp" : "wn"}]
     set half [expr {$cap2_side/2.0}]
