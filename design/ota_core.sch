@@ -34,13 +34,13 @@ C {lab_pin.sym} 820 -30 0 0 {name=l3d lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l3g lab=ib}
 C {lab_pin.sym} 820 30 0 0 {name=l3s lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l3b lab=vss}
-T {tail 100 uA, 10 times M4} 860 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail 100 uA, 2.5 times M4} 860 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=4 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l4d lab=ib}
 C {lab_pin.sym} 1180 0 0 0 {name=l4g lab=ib}
 C {lab_pin.sym} 1220 30 0 0 {name=l4s lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l4b lab=vss}
-T {ib diode, 10 uA; L 4 because its mismatch moves the CM set point} 1260 -90 0 0 0.2 0.2 {}
+T {ib diode, 40 uA at the density of M3; W 80 halves its mismatch against the tail, for the I/Q match of the gain-bandwidth; L 4 because its mismatch moves the CM set point} 1260 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l5d lab=fixs}
 C {lab_pin.sym} 1580 0 0 0 {name=l5g lab=ib}
@@ -97,13 +97,13 @@ C {lab_pin.sym} 1180 800 0 0 {name=l9bg lab=dcm}
 C {lab_pin.sym} 1220 830 0 0 {name=l9bd lab=cn}
 C {lab_pin.sym} 1220 800 0 0 {name=l9bb lab=vdd}
 T {matches M8B} 1260 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 800 0 0 {name=M44 L=0.5 W=400 nf=1 ad=116 as=116 pd=800.58 ps=800.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 800 0 0 {name=M44 L=1 W=400 nf=1 ad=116 as=116 pd=800.58 ps=800.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=l44s lab=cp}
 C {lab_pin.sym} 1580 800 0 0 {name=l44g lab=pcas}
 C {lab_pin.sym} 1620 830 0 0 {name=l44d lab=s1p}
 C {lab_pin.sym} 1620 800 0 0 {name=l44b lab=vdd}
-T {cascode of M8; its gate sits one VSG below dcm, so M8 has the VSD of M11 and the mirror ratio holds while stage 1 keeps its output resistance} 1660 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 800 0 0 {name=M45 L=0.5 W=400 nf=1 ad=116 as=116 pd=800.58 ps=800.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode of M8; its gate sits one VSG of M47 below dcm, so M8 keeps about the VSD of M11 and the mirror ratio holds; L 1 for an intrinsic gain near 15 at ff_hot, where its VSD is only about 0.15 V, so the cascoded load stays above stage 1's other conductances} 1660 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 800 0 0 {name=M45 L=1 W=400 nf=1 ad=116 as=116 pd=800.58 ps=800.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 0 {name=l45s lab=cn}
 C {lab_pin.sym} 1980 800 0 0 {name=l45g lab=pcas}
 C {lab_pin.sym} 2020 830 0 0 {name=l45d lab=s1n}
@@ -153,18 +153,18 @@ C {lab_pin.sym} -20 1600 0 0 {name=l46g lab=rep}
 C {lab_pin.sym} 20 1630 0 0 {name=l46d lab=rep}
 C {lab_pin.sym} 20 1600 0 0 {name=l46b lab=vdd}
 T {replica of M11 at 10 uA and its current density, so rep follows dcm} 60 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=M47 L=0.5 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=M47 L=1 W=150 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l47s lab=rep}
 C {lab_pin.sym} 380 1600 0 0 {name=l47g lab=pcas}
 C {lab_pin.sym} 420 1630 0 0 {name=l47d lab=pcas}
 C {lab_pin.sym} 420 1600 0 0 {name=l47b lab=vdd}
-T {replica of M44 at its current density, one VSG below rep} 460 1510 0 0 0.2 0.2 {}
+T {replica of M44 at two thirds of its current density, so its VSG is below M44's and M44 takes about 20 mV more VSD from M8} 460 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=M48 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 0 {name=l48d lab=pcas}
 C {lab_pin.sym} 780 1600 0 0 {name=l48g lab=ib}
 C {lab_pin.sym} 820 1630 0 0 {name=l48s lab=vss}
 C {lab_pin.sym} 820 1600 0 0 {name=l48b lab=vss}
-T {10 uA, copy of M4} 860 1510 0 0 0.2 0.2 {}
+T {10 uA, a quarter of M4} 860 1510 0 0 0.2 0.2 {}
 T {STAGE 2} -40 1800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M13 L=1 W=1000 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 0 {name=l13s lab=vdd}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 20 2370 0 0 {name=l17d lab=ta}
 C {lab_pin.sym} -20 2400 0 0 {name=l17g lab=ib}
 C {lab_pin.sym} 20 2430 0 0 {name=l17s lab=vss}
 C {lab_pin.sym} 20 2400 0 0 {name=l17b lab=vss}
-T {pair A tail 80 uA, 8 times M4} 60 2310 0 0 0.2 0.2 {}
+T {pair A tail 80 uA, twice M4} 60 2310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=M18 L=4 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2370 0 0 {name=l18d lab=tb}
 C {lab_pin.sym} 380 2400 0 0 {name=l18g lab=ib}

@@ -6,7 +6,7 @@ array set size {
     Q      {nfet_01v8_lvt 17.5   4     16 0 0}
     QD     {nfet_01v8_lvt 17.5   4      0 2 0}
     M3     {nfet_01v8     25     4      8 1 1}
-    M4     {nfet_01v8     10     4      2 1 1}
+    M4     {nfet_01v8     20     4      4 1 1}
     M5     {nfet_01v8     20     4      2 1 1}
     M43    {nfet_01v8_lvt 19.333 4      6 0 0}
     M48    {nfet_01v8     10     4      2 1 1}
@@ -18,12 +18,12 @@ array set size {
     M8A    {pfet_01v8_lvt 83.75  1.25   6 1 0}
     M8B    {pfet_01v8_lvt 83.75  1.25   6 0 0}
     M9A    {pfet_01v8_lvt 83.75  1.25   6 0 1}
-    M44    {pfet_01v8_lvt 100    0.5    4 1 1}
+    M44    {pfet_01v8_lvt 100    1      4 1 1}
     M11L   {pfet_01v8_lvt 83.75  1.25   8 1 0}
     M11    {pfet_01v8_lvt 83.75  1.25   8 0 0}
     M11R   {pfet_01v8_lvt 83.75  1.25   8 0 1}
     M46    {pfet_01v8_lvt 62.5   1.25   4 0 0}
-    M47    {pfet_01v8_lvt 50     0.5    2 0 0}
+    M47    {pfet_01v8_lvt 75     1      2 0 0}
     M17    {nfet_01v8     26.667 4      6 1 1}
     S6     {nfet_03v3_nvt 16.8   0.9   12 0 0}
     S5     {nfet_03v3_nvt 16.8   0.9    5 0 0}
@@ -811,7 +811,7 @@ gate_point XM5 1 ib ch43
 set ib_x [gate_point XM4 1 ib ch43]
 drain_point XM48 0 pcas ch43
 gate_point XM48 1 ib ch43
-drain_point XM3 0 tail ch43
+drain_point XM3 0 tail ch43 -0.6
 gate_point XM3 6 ib ch43
 drain_point XM18 2 tb ch43
 gate_point XM18 5 ib ch43
