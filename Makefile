@@ -13,11 +13,13 @@ netlists: $(CELLS:%=$(NETLIST)/%.spice)
 $(NETLIST)/%.spice: design/%.sch scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< $(NETLIST)
 
-logic: $(LOGIC)/trim_sar.vvp
+SEARCH  := design/trim_search.sv design/trim_gain.sv
 
-$(LOGIC)/trim_sar.vvp: design/trim_sar.sv design/trim_sar_cosim.sv
+logic: $(LOGIC)/trim_sar.vvp $(LOGIC)/trim_sar_iq.vvp
+
+$(LOGIC)/%.vvp: design/%.sv design/%_cosim.sv $(SEARCH)
 	mkdir -p $(LOGIC)
-	iverilog -g2012 -o $@.new design/trim_sar_cosim.sv design/trim_sar.sv
+	iverilog -g2012 -o $@.new design/$*_cosim.sv design/$*.sv $(SEARCH)
 	mv $@.new $@
 
 # TESTS AND SIGN-OFF
@@ -72,7 +74,7 @@ FLOW_GDS := build/flow/results/sky130hd/trim_sar/base/6_final.gds
 
 flow: $(FLOW_GDS)
 
-$(FLOW_GDS): design/trim_sar.sv flow/config.mk flow/constraint.sdc flow/flow.tcl
+$(FLOW_GDS): design/trim_sar.sv $(SEARCH) flow/config.mk flow/constraint.sdc flow/flow.tcl
 	tclsh flow/flow.tcl build
 
 # PLOTS

@@ -14,6 +14,7 @@
 * Reset is released at 3 us and done rises at 17.5 us. The tone starts after
 * the code has been read, and its second period is correlated.
 .param ttone=20u
+.csparam tsearch_start=5.1u
 .csparam twait_start=9.6u
 .csparam twait_stop=10.4u
 .csparam tdone_max=18.7u
@@ -46,7 +47,7 @@ bpins pins 0 v = (v(inp) - v(inn)) * sin(6.283185307 * {ftone} * (time - {ttone}
 
 .control
 set num_threads=1
-save difference product pins done d0 d1 d2 d3 d4 d5 en
+save difference product pins done d0 d1 d2 d3 d4 d5 en gain0 gain1
 tran 2n $&tstop 0 10n
 
 * WINDOWS
@@ -88,6 +89,24 @@ foreach bit d0 d1 d2 d3 d4 d5
   let weight = weight * 2
 end
 
+* GAIN DURING THE SEARCH
+* The logic holds a gain of 10 (gain1 gain0 = 00) from the second edge
+* after the release until done, whatever the pins. The highest level of
+* either line over that stretch shows the gain the search ran at.
+let search_stop = tdone - 20n
+let search_gain0 = -1
+let search_gain1 = -1
+meas tran search_gain0 max v(gain0) from=$&tsearch_start to=$&search_stop
+meas tran search_gain1 max v(gain1) from=$&tsearch_start to=$&search_stop
+if search_gain0 < 0 or search_gain1 < 0
+  echo "error: no gain line levels measured during the search"
+  quit 1
+end
+let search_gain_v = search_gain0
+if search_gain1 > search_gain0
+  let search_gain_v = search_gain1
+end
+
 * GAIN FROM THE TONE
 * The second period of the tone is correlated with its own sine, so a
 * residual DC offset drops out. The summing nodes are a virtual ground, so
@@ -113,7 +132,8 @@ end
 * OFFSET BEFORE AND AFTER TRIM
 * During the wait the DAC sits at mid-code with the half unit on, which is
 * a net trim of half a unit, which is added back to give the untrimmed
-* offset. A failed meas keeps the old value, so both start at a level that
+* offset. The wait runs at a gain of 10 whatever the pins, so the output
+* there is referred back with the tone gain scaled to 10. A failed meas keeps the old value, so both start at a level that
 * the output cannot reach.
 let unmeasured = 1e3
 let waiting = unmeasured
@@ -124,7 +144,7 @@ if waiting = unmeasured or after = unmeasured
   echo "error: no output offset measured before or after the search"
   quit 1
 end
-let before_mv = 1e3 * (waiting / gain + unit / 2)
+let before_mv = 1e3 * (waiting / (gain * 10 / nominal) + unit / 2)
 let after_mv = 1e3 * abs(after / gain)
 let nearest = floor((before_mv / (1e3 * unit) + 62.5) / 2 + 0.5)
 if nearest > 63
@@ -142,6 +162,7 @@ echo "code = $&code"
 echo "code_nearest = $&nearest"
 echo "code_error = $&code_error"
 echo "done_us = $&done_us"
+echo "search_gain_v = $&search_gain_v"
 echo "vos_before_mv = $&before_mv"
 echo "vos_after_mv = $&after_mv"
 

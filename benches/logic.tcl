@@ -30,5 +30,5 @@ proc run {bench name sources} {
     return $value
 }
 
-run trim_sar_reset_tb reset_unknowns {tests/logic/trim_sar_reset_tb.sv design/trim_sar.sv}
-run logic_tb failures {benches/logic_tb.sv design/trim_sar.sv design/tapvane_rnm.sv}
+run trim_sar_reset_tb reset_unknowns {tests/logic/trim_sar_reset_tb.sv design/trim_search.sv design/trim_gain.sv design/trim_sar.sv}
+run logic_tb failures {benches/logic_tb.sv design/trim_search.sv design/trim_gain.sv design/trim_sar.sv design/tapvane_rnm.sv}

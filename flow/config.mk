@@ -4,7 +4,9 @@ LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME = trim_sar
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(PROJECT_ROOT)/design/trim_sar.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/design/trim_search.sv \
+                      $(PROJECT_ROOT)/design/trim_gain.sv \
+                      $(PROJECT_ROOT)/design/trim_sar.sv
 export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -703,7 +703,7 @@ change made between them shows as a difference between the model and the transis
             puts -nonewline $handle [fit::defparams [dict replace $parameters STEP_NS $step] records_tb.dut]
             close $handle
             exec iverilog -g2012 -o [file join $folder $kind.vvp] model/records_tb.sv \
-                design/tapvane_rnm.sv design/trim_sar.sv [file join $folder $kind.sv] 2>@1
+                design/tapvane_rnm.sv design/trim_search.sv design/trim_gain.sv design/trim_sar.sv [file join $folder $kind.sv] 2>@1
         }
         set dc [file join $folder dc.vvp]
         file delete [file join $folder spectrum.dat]

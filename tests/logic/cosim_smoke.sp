@@ -8,8 +8,8 @@ vclock clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 vreset rst_n 0 pwl(0 0 3u 0 3.002u {vdd})
 
 * GAIN PINS
-* g0 is high from the start and g1 rises during the search, so gain1 must
-* wait for done.
+* g0 is high from the start and g1 rises during the search. The search must
+* still run at 00, and both pins apply once done has risen.
 vgain0 g0 0 {vdd}
 vgain1 g1 0 pwl(0 0 10.2u 0 10.202u {vdd})
 
@@ -62,8 +62,12 @@ let residual = -100
 meas tran residual find v(diff) at=19u
 let reset_gain0 = -1
 meas tran reset_gain0 find v(gain0) at=2u
+let search_gain0 = -1
+meas tran search_gain0 find v(gain0) at=12u
 let search_gain1 = -1
-meas tran search_gain1 find v(gain1) at=17.6u
+meas tran search_gain1 find v(gain1) at=12u
+let final_gain0 = -1
+meas tran final_gain0 find v(gain0) at=19u
 let final_gain1 = -1
 meas tran final_gain1 find v(gain1) at=19u
 if tdone < 17.5u or tdone > 17.55u
@@ -86,12 +90,12 @@ if reset_gain0 < 1.7
   echo "error: gain0 does not follow g0 in reset"
   quit 1
 end
-if search_gain1 < 0 or search_gain1 > 0.1
-  echo "error: gain1 moved before the edge after done"
+if search_gain0 < 0 or search_gain0 > 0.1 or search_gain1 < 0 or search_gain1 > 0.1
+  echo "error: the search did not run at a gain of 10 (00)"
   quit 1
 end
-if final_gain1 < 1.7
-  echo "error: gain1 did not follow g1 after done"
+if final_gain0 < 1.7 or final_gain1 < 1.7
+  echo "error: the gain did not follow the pins after done"
   quit 1
 end
 let done_us = tdone * 1e6

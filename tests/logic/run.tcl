@@ -35,11 +35,13 @@ proc figure {output name} {
 }
 
 # BUILD
-set sources {design/trim_sar.sv}
+set sources {design/trim_search.sv design/trim_gain.sv design/trim_sar.sv}
 set builds [list \
     $build/trim_sar.vvp          [list design/trim_sar_cosim.sv {*}$sources] \
     $build/trim_sar_tb.vvp       [list tests/logic/trim_sar_tb.sv {*}$sources] \
-    $build/trim_sar_reset_tb.vvp [list tests/logic/trim_sar_reset_tb.sv {*}$sources]]
+    $build/trim_sar_reset_tb.vvp [list tests/logic/trim_sar_reset_tb.sv {*}$sources] \
+    $build/trim_sar_iq.vvp       [list design/trim_sar_iq_cosim.sv design/trim_sar_iq.sv {*}$sources] \
+    $build/trim_sar_iq_tb.vvp    [list tests/logic/trim_sar_iq_tb.sv design/trim_sar_iq.sv {*}$sources]]
 # Each image is written beside its place and then moved in, so a channel run
 # that is loading the product image never finds it missing.
 foreach {target files} $builds {
@@ -79,6 +81,16 @@ if {$unknowns eq "" || $mismatches eq ""} {
     fail "trim_sar_reset_tb: $unknowns unknown and $mismatches wrong outputs"
 }
 
+# PAIR
+lassign [run vvp -n $build/trim_sar_iq_tb.vvp] status output
+puts $output
+set count [figure $output failures]
+if {$count eq ""} {
+    fail "trim_sar_iq_tb printed no failure count"
+} elseif {$status || $count != 0} {
+    fail "trim_sar_iq_tb: $count failed checks"
+}
+
 # PLANTED LATE COMPARATOR
 # This is a deliberate test case. The testbench's comparator answers one
 # period late, so the testbench must report failures and exit non-zero.
@@ -95,7 +107,7 @@ if {$count eq ""} {
 # SYNTHESIS
 # Yosys's abc hangs where TMPDIR is long.
 set env(TMPDIR) /tmp
-lassign [run yosys -q -p "read_slang design/trim_sar.sv; synth -top trim_sar; check -assert; tee -o $build/synth_stat.txt stat"] status output
+lassign [run yosys -q -p "read_slang $sources; synth -top trim_sar; check -assert; tee -o $build/synth_stat.txt stat"] status output
 if {$status || ![file exists $build/synth_stat.txt]} {
     puts $output
     fail "yosys synthesis of trim_sar"

@@ -2,7 +2,8 @@
 
 module trim_sar_tb;
 
-    localparam int  ENABLE_EDGE = 3;     // rising edges after reset release
+    localparam int  RUN_EDGE    = 2;     // rising edges after reset release
+    localparam int  ENABLE_EDGE = 3;
     localparam int  SEARCH_EDGE = 10;
     localparam int  DONE_EDGE   = 15;
     localparam int  RUN_EDGES   = 22;
@@ -79,9 +80,13 @@ module trim_sar_tb;
         end
     endtask
 
-    task automatic check_reset_state(input string when);
+    task automatic check_search_reset(input string when);
         check(code === 6'b100000 && half === 1'b1 && cmp_en === 1'b0 && done === 1'b0,
               {"reset state ", when});
+    endtask
+
+    task automatic check_reset_state(input string when);
+        check_search_reset(when);
         check(gain === g, {"gain not the pins' in reset ", when});
     endtask
 
@@ -121,8 +126,10 @@ module trim_sar_tb;
                 #1 check_reset_state("after a reset during the search");
                 return;
             end
-            if (edge_count < ENABLE_EDGE) begin
+            if (edge_count < RUN_EDGE) begin
                 check_reset_state("while the release is synchronised");
+            end else if (edge_count < ENABLE_EDGE) begin
+                check_search_reset("once the release has passed the synchroniser");
             end else if (edge_count < DONE_EDGE) begin
                 check(done === 1'b0, "done early");
                 check(half === 1'b1, "half unit off early");
@@ -137,10 +144,13 @@ module trim_sar_tb;
                 check(code === 6'b100000, "mid-code not held while settling");
 
             // GAIN
-            // A change during the search waits for the first edge after
-            // done, and one after done takes the next edge.
-            if (edge_count <= DONE_EDGE)
+            // The search runs at 00 whatever the pins. The pins registered
+            // on the edge that raises done apply with it, and a change after
+            // done takes the next edge.
+            if (edge_count < RUN_EDGE)
                 want_gain = reset_pins;
+            else if (edge_count < DONE_EDGE)
+                want_gain = 2'b00;
             else if (edge_count <= AFTER_EDGE)
                 want_gain = search_pins;
             else
