@@ -2,12 +2,14 @@ Trim logic
 ==========
 
 The trim search is a small synchronous state machine in SystemVerilog
-(``trim_sar``). It sets the 6-bit code of the trim DAC at start-up from the
+(``trim_search``). It sets the 6-bit code of the trim DAC at start-up from the
 sign of the channel output, one bit per clock cycle, most significant bit
 first. Every register of the search is cleared at once by the active-low
 reset, and the release reaches the state machine through a two-flop
-synchroniser. The same block registers the gain pins, so a search always
-runs at one gain. In the channel bench the logic runs inside ngspice through
+synchroniser. ``trim_sar`` is the channel's logic, one search and the gain
+register (``trim_gain``), which holds a gain of 10 while the search runs.
+``trim_sar_iq`` is the pair's, two searches and one gain register. In the
+channel bench the logic runs inside ngspice through
 ``d_cosim`` and Icarus.
 
 Ports
@@ -91,27 +93,28 @@ g1 g0   Gain
 11      5
 ======= ======
 
-A code is found at one gain, and no trial may see a gain step, so the
-register changes only in reset or after ``done``.
+Every search runs at a gain of 10 (20 dB), whatever the pins. A code is
+then found at one gain and no trial sees a gain step. At 14 dB the
+comparator's offset referred to the source would double, so a search there
+would no longer close the offset budget within 1 mV. A code found at 10 is
+read at 5 and 20 with at most 0.105 of the OTA's own offset added.
 
 ================================= ===========================================
 Interval                          ``gain``
 ================================= ===========================================
 reset, up to edge 2               the pins, with no clock needed
-edge 2 to edge 15                 held at the pins' code of edge 2
-from edge 16, the first edge      the pins' code of the last rising edge
-after ``done``
+edge 2 to edge 14                 00, a gain of 10
+from edge 15, where ``done``      the pins' code of the last rising edge
+rises
 ================================= ===========================================
 
 Until the release has passed the synchroniser the output is the pins
 themselves, through a multiplexer, so the gain is known in reset before the
-clock runs and the first search runs at the pins' gain. The register loads
-the pins on every edge of that interval, so the switch to the register at
-edge 2 does not move the code. A change during the search therefore waits
-for the first edge after ``done``, and a change after ``done`` appears on the
-next rising edge. The pins must change in reset or from a register on
-``clk``, because the register samples them on the rising edge without a
-synchroniser.
+clock runs. The register loads the pins on every edge and its output is
+selected once ``done`` is high, so a change during the search waits for
+``done`` and a change after ``done`` appears on the next rising edge. The
+pins must change in reset or from a register on ``clk``, because the
+register samples them on the rising edge without a synchroniser.
 
 Reset release
 -------------
@@ -163,8 +166,22 @@ in     5      ``g1 g0 cmp rst_n clk``
 out    11     ``gain1 gain0 done cmp_en half d5 d4 d3 d2 d1 d0``
 ====== ====== ==================================================
 
-The wrapper carries ``timescale 1ns/1ps``, which Icarus needs under
-``ivlng``, and ``trim_sar`` declares its own ``timeunit`` and
+The pair's wrapper ``trim_sar_iq_cosim`` does the same for ``trim_sar_iq``
+(``build/logic/trim_sar_iq.vvp``).
+
+====== ====== ==================================================================================
+Vector Width  Bits, top first
+====== ====== ==================================================================================
+in     6      ``g1 g0 cmp_q cmp_i rst_n clk``
+out    19     ``gain1 gain0 done cmp_en_q half_q code_q[5:0] cmp_en_i half_i code_i[5:0]``
+====== ====== ==================================================================================
+
+In the pair ``done`` is high when both searches are done, and the gain
+register leaves 00 only then. Both searches share the clock and reset, so
+they finish on the same edge.
+
+The wrappers carry ``timescale 1ns/1ps``, which Icarus needs under
+``ivlng``, and every module declares its own ``timeunit`` and
 ``timeprecision``, so a testbench with another default timescale compiles it
 the same. Verilog time then follows ngspice time. The channel bench includes
 the bridges and the ``d_cosim`` instance from one file, which loads
@@ -195,10 +212,17 @@ Yosys and plain ngspice. It exits non-zero when any of them fails.
   values at once.
 * Every search checks ``gain`` on every edge and in reset. Four searches
   change the pins in reset, 300 ns after edge 12 and 300 ns after edge 18.
-  The code set in reset must reach ``gain`` at once and hold through edge 15,
-  the change during the search must appear on edge 16 and no earlier, and
-  the change after ``done`` must wait for edge 19. One of them is reset at
-  edge 14, after which ``gain`` must take the waiting code at once.
+  The code set in reset must reach ``gain`` at once, ``gain`` must be 00
+  from edge 2 through edge 14, the change during the search must appear on
+  edge 15 with ``done``, and the change after ``done`` must wait for edge
+  19. One of them is reset at edge 14, after which ``gain`` must take the
+  pins at once. The logic before the search was held at 20 dB fails 57
+  of these checks.
+* ``tests/logic/trim_sar_iq_tb.sv`` runs 24 searches of the pair with the
+  pins at 14 dB, each channel against its own comparator model and target,
+  the targets of I and Q in opposite order. Both codes must be the expected
+  ones, ``done`` must rise on edge 15, and ``gain`` must be 00 during the
+  search and the pins' code after it.
 * The same testbench releases the reset at twelve phases of the clock, from
   700 ns before a rising edge to 300 ns after it, among them 1 ns, 0.5 ns,
   0.1 ns and 1 ps on either side of the edge, with the targets of codes 41
@@ -211,15 +235,15 @@ Yosys and plain ngspice. It exits non-zero when any of them fails.
 * A deliberate test case runs the same testbench with a comparator that
   answers one period late. It must report failures, and the script counts
   that as a pass of the planted case.
-* Yosys synthesises ``trim_sar`` from the RTL alone (57 generic cells,
-  23 of them flip-flops).
+* Yosys synthesises ``trim_sar`` from the RTL alone and reports its cell
+  count (``synth_cells``, 61 generic cells in the last run).
 * ``tests/logic/cosim_smoke.sp`` runs the compiled wrapper through
   ``d_cosim`` against a behavioural channel made of B sources and XSPICE
   gates, with an offset of -9 quarter steps. It must end at code 27 with
   ``done`` rising at 17.5 us and the half unit off. ``g0`` is high from the
-  start and ``g1`` rises at 10.2 us, so ``gain0`` must be high in reset and
-  ``gain1`` low at 17.6 us and high at 19 us, which checks the order of both
-  vectors through the bridges.
+  start and ``g1`` rises at 10.2 us, so ``gain0`` must be high in reset, both
+  gain lines low at 12 us during the search, and both high at 19 us, which
+  checks the order of both vectors through the bridges.
 
 Ties between the net trim and the target are not tested, because the latch
 decision is undefined there.
