@@ -1,6 +1,6 @@
 # Tapvane build: leaf netlists from xschem and the trim logic for d_cosim
 
-CELLS   := ota_core feedback bias dac_ref trim_dac comp_preamp comp_latch
+CELLS   := ota_core feedback bias dac_ref trim_dac comp_preamp comp_latch iref_split
 NETLIST := build/netlist
 LOGIC   := build/logic
 

@@ -11,18 +11,18 @@ C {iopin.sym} -800 100 0 0 {name=p3 lab=iref}
 C {iopin.sym} -800 200 0 0 {name=p4 lab=iref_i}
 C {iopin.sym} -800 300 0 0 {name=p5 lab=iref_q}
 T {INPUT DIODE} -40 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=lM1s lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=lM1g lab=iref}
 C {lab_pin.sym} 20 30 0 0 {name=lM1d lab=iref}
 C {lab_pin.sym} 20 0 0 0 {name=lM1b lab=vdd}
-T {as the bias cell's diode, so iref sits where the channel's own does} 60 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W 40 L 16 as the bias cell's diode, so iref sits where the channel's own does} 60 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=lM2s lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=lM2g lab=iref}
 C {lab_pin.sym} 420 30 0 0 {name=lM2d lab=fold}
 C {lab_pin.sym} 420 0 0 0 {name=lM2b lab=vdd}
-T {1:1 with M1; its error moves both outputs alike} 460 -90 0 0 0.2 0.2 {}
+T {1:1 with M1; its error moves both outputs alike, so it needs no extra area} 460 -90 0 0 0.2 0.2 {}
 T {FOLD AND OUTPUTS} -40 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M3 L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=lM3d lab=fold}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 420 470 0 0 {name=lM4d lab=iref_i}
 C {lab_pin.sym} 380 500 0 0 {name=lM4g lab=fold}
 C {lab_pin.sym} 420 530 0 0 {name=lM4s lab=vss}
 C {lab_pin.sym} 420 500 0 0 {name=lM4b lab=vss}
-T {W 40 L 16: area for sigma(I/Q) <= 0.3 %, long L for a high VGS - VTH and output resistance} 460 410 0 0 0.2 0.2 {}
+T {W 40 L 16: I against Q within 0.3 % (1 sigma), L 16 for output resistance} 460 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M5 L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=lM5d lab=iref_q}
 C {lab_pin.sym} 780 500 0 0 {name=lM5g lab=fold}

@@ -9,6 +9,7 @@ set ports {
     trim_dac    {vdd vss iu d0 d1 d2 d3 d4 d5 half iop ion}
     comp_preamp {vdd vss inp inn out outm ib en}
     comp_latch  {vdd vss inp inn clk q}
+    iref_split  {vdd vss iref iref_i iref_q}
 }
 
 lassign $argv schematic outdir
