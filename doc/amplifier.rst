@@ -105,7 +105,7 @@ loop between the stage-2 drain and the node that carries the sense gate.
 Feedback and bias
 -----------------
 
-Rin is one resistor unit and Rf a string of twenty, tapped for the three
+Rin is a 2 by 2 array of the resistor unit and Rf a string of twenty, tapped for the three
 gains (see Gain steps), so the gain at the pins is set by a ratio of matched
 units. The body terminal of each resistor is the substrate at ``vss``.
 
@@ -140,7 +140,8 @@ in at a gain of 5 (see the note on the differential margin at a gain of 5).
 Feedback network
 ^^^^^^^^^^^^^^^^
 
-Rin is one resistor unit with an always-on switch into the summing node. Rf
+Rin is two parallel branches of two units in series, which has the value
+and noise of one unit, with an always-on switch into the summing node. Rf
 is a string of twenty units from each output, tapped after 5, 10 and 20
 units, and each tap reaches the summing node through its own switch. Every
 switch is a pfet_01v8_lvt of L = 0.35 um built from 12 um fingers, with as
@@ -188,17 +189,23 @@ at tt. Fingers from 1 um to 48 um were tried, and none reached it.
 Resistor unit
 ^^^^^^^^^^^^^
 
-Every resistor of the channel, Rin, Rf and the 36 units of ``dac_ref``, is
-one res_high_po_5p73 unit of L = 17 um, 1.036 kOhm at tt (1.153 kOhm at
-ss_cold, 0.868 kOhm at ff_cold). The kit's model varies the head by
+Every resistor of the channel (the four units of Rin, Rf and the 36 units
+of ``dac_ref``) is one res_high_po_5p73 unit of L = 17 um, 1.036 kOhm at tt
+(1.153 kOhm at ss_cold, 0.868 kOhm at ff_cold). The kit's model varies the head by
 0.063/sqrt(W) and the body by 0.0206/sqrt(W L), which gives 0.247 % (1
 sigma) for this unit, and 400 separate units at tt gave 0.236 % and
 0.230 % with seeds 1 and 2. The area is 97 um2, 4.5 times that of the
 earlier 2.85/7.52 unit, which has 0.58 % from the same model (see the note
 on the resistor unit's sigma). The single finger of the tap at 20 has a
 threshold sigma of 5.3 mV, which moves its Ron by 1.4 % at tt, 0.08 % of its
-path, so the gain at 20 spreads by about 0.27 % (1 sigma) from one unit and
-its switch.
+path. With Rin as a single unit the gain at 20 spread by about 0.27 % (1
+sigma) from that unit and its switch. The 2 by 2 array has the same value at
+half the sigma, 0.124 %, so the gain's spread falls to about 0.16 %. On the
+same 12 seeds at ff_hot (``signoff sim signoff/tapvane.toml gain_steps
+--corner ff_hot --samples 12``, extracted core, other blocks schematic) the
+gain error at 20 spread from -0.106 to -0.066 dB (sigma 0.012 dB) with one
+unit and from -0.093 to -0.068 dB (sigma 0.007 dB) with the array (see the
+note on the Rin array).
 
 The larger unit adds capacitance to the string of ``dac_ref``, whose loop
 margin is now 63.0 deg at ss_cold (73.3 deg before). The Rin switch and the

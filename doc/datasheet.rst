@@ -4,8 +4,8 @@ Tapvane channel datasheet
 Tapvane is one channel of the fully differential baseband amplifier that
 follows the mixer in the I and Q paths of a direct-conversion receiver on
 SKY130. A two-stage Miller OTA (``ota_core``) with a continuous-time two-pair
-CMFB is closed by res_high_po resistors, one Rin unit and a string of Rf units
-with switched taps, for gains of 5, 10 and 20 (14, 20 and 26 dB) and at least
+CMFB is closed by res_high_po resistors, an Rin array of four units and a
+string of Rf units with switched taps, for gains of 5, 10 and 20 (14, 20 and 26 dB) and at least
 3 MHz of bandwidth. A 6-bit current DAC injects a
 trim current into the summing nodes. At start-up a successive-approximation
 search (``trim_sar``) sets its code from a StrongARM comparator at the
@@ -166,7 +166,8 @@ g1 g0  Gain  dB      Feedback
 11     5     14      as 10
 =====  ====  ======  ============================================
 
-Rin is one resistor unit and Rf a string of 20 units, and each tap reaches
+Rin is a 2 by 2 series-parallel array of the resistor unit, with the value
+of one unit, and Rf a string of 20 units, and each tap reaches
 the summing node through its own PMOS switch, with widths in proportion to
 the path's conductance. The trim step 2 Iu (Rin + Rs) and the input noise
 therefore do not move with the gain. The logic registers the pins. During
@@ -214,7 +215,7 @@ two units from one summing node to the other, so the step at the input is
 2 Iu (Rin + Rs) and it tracks Rin over the corners. The specification asks
 for a 0.5 mV step and a range of +/-15.75 mV at the input. The ``dac_ref``
 bench of the sign-off run gives a step of 0.566 mV at tt with Rin taken as
-one unit with its switch, 1.096 kOhm (schematic), so the range is wider than
+the array's value, that of one unit, with its switch, 1.096 kOhm (schematic), so the range is wider than
 asked at every corner. The range is the ``trim_range`` row above, measured on
 the whole channel at its end codes.
 

@@ -208,7 +208,7 @@ Reference phase margin     67.3 deg at tt,       ``dac_ref`` (row at least 45)
                            63.0 deg at ss_cold
 Reference crossover        5.98 MHz              ``dac_ref`` at tt
 Iu                         247.1 nA              ``dac_ref``, mean over 63.5 units
-Step 2 Iu (Rin + 50 Ohm)   0.566 mV              ``dac_ref``, Rin one unit and its switch
+Step 2 Iu (Rin + 50 Ohm)   0.566 mV              ``dac_ref``, Rin one unit's value and its switch
 Comparator offset          -1.12 to +1.58 mV     ``comparator``, 12 seeds
 Offset mean, sigma         +0.20 mV, 0.70 mV     ``comparator``, 12 seeds
 Mean -/+ 3 sigma           -1.91 to +2.31 mV     ``comparator``, 12 seeds

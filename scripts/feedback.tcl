@@ -39,15 +39,21 @@ foreach port {vdd vss inp inn sump sumn outp outn tap5_n tap10_n tap20_n} {
 }
 
 title -40 -200 {INPUT RESISTORS}
-res RIP 0 0 inp inp_end vss
-switch MIP 300 0 20 sumn inp_end vss
-res RIN 1000 0 inn inn_end vss
-switch MIN 1300 0 20 sump inn_end vss
-note 60 -100 "one unit for every resistor of the channel, 1.036 kOhm at tt; W 5.73, the kit's widest, because the head term 0.063/sqrt(W) does not fall with L; L 17 gives 0.247% (1 sigma) from the kit's mismatch model, 4.5 times the area of the 2.85/7.52 unit"
-note 360 -100 "always on, gate at vss: a pfet lvt has VSG = 0.9 V from the summing node at every supply, 0.21 V above its threshold at ss_cold, where an nfet has only vdd - 0.9 V; 20 fingers of 12 um for the 20 times larger conductance of one unit against the 20-unit path, 60 Ohm at tt"
-note 1060 -100 "matches RIP"
+foreach {side input x} {P inp 0 N inn 1000} {
+    set end ${input}_end
+    foreach branch {a b} dx {0 200} {
+        res RI$side${branch}1 [expr {$x + $dx}] 0 $input ${input}_$branch vss
+        res RI$side${branch}2 [expr {$x + $dx}] 100 ${input}_$branch $end vss
+    }
+}
+switch MIP 500 0 20 sumn inp_end vss
+switch MIN 1500 0 20 sump inn_end vss
+note 60 -140 "one unit for every resistor of the channel, 1.036 kOhm at tt; W 5.73, the kit's widest, because the head term 0.063/sqrt(W) does not fall with L; L 17 gives 0.247% (1 sigma) from the kit's mismatch model, 4.5 times the area of the 2.85/7.52 unit"
+note 300 150 "Rin is two parallel branches of two units in series, with the value and noise of one unit at half its sigma (0.124%), because the gain's spread over mismatch is mostly Rin's"
+note 560 -100 "always on, gate at vss: a pfet lvt has VSG = 0.9 V from the summing node at every supply, 0.21 V above its threshold at ss_cold, where an nfet has only vdd - 0.9 V; 20 fingers of 12 um for the 20 times larger conductance of Rin against the 20-unit path, 60 Ohm at tt"
+note 1300 150 "matches the array on the P side"
 note 1860 -100 "The resistor bodies are the substrate at vss and the switch wells are at vdd."
-note 1360 -100 "matches MIP"
+note 1560 -100 "matches MIP"
 
 title -40 200 {FEEDBACK STRINGS}
 foreach {side out sum y} {p outp sump 400 n outn sumn 800} {

@@ -35,7 +35,7 @@ of the channel is simulated on its extraction.
 | Cell | File | Contents |
 |---|---|---|
 | `ota_core` | `design/ota_core.sch` | Two-stage Miller OTA with its two-pair CMFB, sense gates on their own ports, drawn by `layout/ota_core.tcl` |
-| `feedback` | `design/feedback.sch` | Rin one res_high_po unit, Rf a string of 20 units with switched taps at 5, 10 and 20, typed out by `scripts/feedback.tcl` |
+| `feedback` | `design/feedback.sch` | Rin a 2 by 2 array of the res_high_po unit, Rf a string of 20 units with switched taps at 5, 10 and 20, typed out by `scripts/feedback.tcl` |
 | `bias` | `design/bias.sch` | Mirror bank fed by the 10 uA reference |
 | `dac_ref` | `design/dac_ref.sch` | Forces `vcm` across 36 Rin units, mirrors the current down to eight copies of Iu |
 | `trim_dac` | `design/trim_dac.sch` | 63 PMOS unit sources and a half unit, typed out by `scripts/trim_dac.tcl` |
