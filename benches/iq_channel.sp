@@ -9,6 +9,7 @@ Tapvane I/Q pair: both channels calibrating at once from the supply ramp
 .csparam tstep_stop=21.4u
 .csparam tstop=21.45u
 .csparam step={step}
+.csparam tstep={tstep}
 .csparam vdd={vdd}
 
 .include $ROOT/design/tapvane.spice
@@ -76,7 +77,7 @@ if tafter_stop > tend or tstep_stop > tend
   echo "error: a measurement window runs past the end of the run at $&tend s"
   quit 1
 end
-if tafter_start >= tafter_stop or tstep_start >= tstep_stop or tafter_stop > 19.9u
+if tafter_start >= tafter_stop or tstep_start >= tstep_stop or tafter_stop > tstep
   echo "error: a measurement window ends before it starts or overlaps the step"
   quit 1
 end
@@ -93,13 +94,13 @@ if tdone > tdone_max
   quit 1
 end
 let unmeasured = 1e3
-let done_level = unmeasured
-meas tran done_level avg v(done) from=$&tafter_start to=$&tafter_stop
-if done_level = unmeasured
+let done_average = unmeasured
+meas tran done_average avg v(done) from=$&tafter_start to=$&tafter_stop
+if done_average = unmeasured
   echo "error: no level on done"
   quit 1
 end
-let done_level = done_level / vdd
+let done_level = done_average / vdd
 
 * OFFSETS AND GAINS
 * Each result starts at a level that the output cannot reach, because a

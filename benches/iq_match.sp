@@ -27,11 +27,12 @@ rpin0 highsource g0 100
 rpin1 lowsource g1 100
 
 * MIXERS
-* Each channel is driven on its own from the mixer's 50 Ohm a side.
-vmixerp_i mixerp_i vcm dc 0 ac 0.5
-vmixern_i mixern_i vcm dc 0 ac -0.5
-vmixerp_q mixerp_q vcm dc 0 ac 0.5
-vmixern_q mixern_q vcm dc 0 ac -0.5
+* Each channel is driven on its own from the mixer's 50 Ohm a side, about
+* the mixer's own 0.9 V.
+vmixerp_i mixerp_i 0 dc 0.9 ac 0.5
+vmixern_i mixern_i 0 dc 0.9 ac -0.5
+vmixerp_q mixerp_q 0 dc 0.9 ac 0.5
+vmixern_q mixern_q 0 dc 0.9 ac -0.5
 rmixerp_i mixerp_i inp_i {rsource}
 rmixern_i mixern_i inn_i {rsource}
 rmixerp_q mixerp_q inp_q {rsource}

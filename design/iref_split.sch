@@ -17,19 +17,19 @@ C {lab_pin.sym} -20 0 0 0 {name=lM1g lab=iref}
 C {lab_pin.sym} 20 30 0 0 {name=lM1d lab=iref}
 C {lab_pin.sym} 20 0 0 0 {name=lM1b lab=vdd}
 T {W 40 L 16 as the bias cell's diode, so iref sits where the channel's own does} 60 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=16 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=lM2s lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=lM2g lab=iref}
 C {lab_pin.sym} 420 30 0 0 {name=lM2d lab=fold}
 C {lab_pin.sym} 420 0 0 0 {name=lM2b lab=vdd}
-T {1:1 with M1; its error moves both outputs alike, so it needs no extra area} 460 -90 0 0 0.2 0.2 {}
+T {a quarter of M1, 2.5 uA, to spend little of the pair's supply; its error moves both outputs alike} 460 -90 0 0 0.2 0.2 {}
 T {FOLD AND OUTPUTS} -40 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M3 L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M3 L=16 W=10.13 nf=1 ad=2.94 as=2.94 pd=20.84 ps=20.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=lM3d lab=fold}
 C {lab_pin.sym} -20 500 0 0 {name=lM3g lab=fold}
 C {lab_pin.sym} 20 530 0 0 {name=lM3s lab=vss}
 C {lab_pin.sym} 20 500 0 0 {name=lM3b lab=vss}
-T {diode equal to M4 and M5; its error moves both outputs alike} 60 410 0 0 0.2 0.2 {}
+T {a quarter of M4 and M5, 1.3 % wider because their drains sit 0.6 V above it, so each output is 10 uA at tt; its error moves both outputs alike} 60 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M4 L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=lM4d lab=iref_i}
 C {lab_pin.sym} 380 500 0 0 {name=lM4g lab=fold}
