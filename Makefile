@@ -42,10 +42,15 @@ MISMATCH := signoff sim signoff/tapvane.toml channel cm_shift comparator startup
 CROSSING_CORNERS := slow_cold,fast_hot_low,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 CROSSINGS := signoff sim benches/crossings.toml closed_loop dm_loop cm_loop cm_shift hd3 noise supply startup headroom_op dac_ref trim_range dac_dnl comparator channel --corner $(CROSSING_CORNERS) --samples 0 -j 5 --out build/crossings
 
+MISMATCH_GAIN := signoff sim signoff/tapvane.toml gain_steps --corner ff_hot --samples 12 -j 7 --out build/mismatch_gain
+
 mismatch: all
 	$(MISMATCH) || echo "mismatch: rows missed, see the table"
 	tclsh scripts/report_table.tcl samples build/mismatch "Mismatch over 100 seeds" "$(MISMATCH)" > doc/mismatch.rst.new
 	mv doc/mismatch.rst.new doc/mismatch.rst
+	$(MISMATCH_GAIN) || echo "mismatch: rows missed, see the table"
+	tclsh scripts/report_table.tcl samples build/mismatch_gain "Gain over 12 seeds at ff_hot" "$(MISMATCH_GAIN)" > doc/mismatch_gain.rst.new
+	mv doc/mismatch_gain.rst.new doc/mismatch_gain.rst
 
 crossings: all
 	$(CROSSINGS) || echo "crossings: rows missed, see the table"

@@ -166,15 +166,20 @@ g1 g0  Gain  dB      Feedback
 11     5     14      as 10
 =====  ====  ======  ============================================
 
-Rin is one resistor unit and Rf a string of 20 units, and each tap reaches
-the summing node through its own PMOS switch, with widths in proportion to
-the path's conductance. The trim step 2 Iu (Rin + Rs) and the input noise
-therefore do not move with the gain. The logic registers the pins. During
-reset the register follows them, so the search runs at the pins' gain. From
-the reset release until ``done`` it holds, and after ``done`` it follows the
-pins on the next rising edge of ``clk``. A change during the search
-therefore waits for ``done``, and the code found at one gain is kept at the
-others.
+Rin is a 2 by 2 series-parallel array of the resistor unit, with the value
+and noise of one unit at half its mismatch, and Rf a string of 20 units.
+Each tap reaches the summing node through its own PMOS switch, with widths
+in proportion to the path's conductance. The trim step 2 Iu (Rin + Rs)
+therefore does not move with the gain. The input noise does, because the
+feedback string's noise referred to the input and the OTA's noise gain
+change with the tap (``noise`` row below).
+
+The logic passes the pins through in reset and holds a gain of 10 from the
+reset release until ``done``, whatever the pins, because at 14 dB the
+comparator's offset referred to the source would double and the offset
+budget would no longer close. After ``done`` the gain follows the pins on the
+next rising edge of ``clk``. A change during the search therefore waits for
+``done``, and the code found at 10 is kept at the others.
 
 The rows at the other gains are the project's own. All figures below are
 from ``signoff run signoff/tapvane.toml``, extracted core and other blocks

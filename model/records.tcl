@@ -477,6 +477,58 @@ below the transistors'"
 }
 
 
+# BENCH TIMES
+# A run's wall time is from its command file, written as the run starts, to
+# the last write of its log, in whole seconds. Returns a dict of bench to
+# {runs total longest}.
+proc records::bench_times {run} {
+    set spec [file join $run spec]
+    set folders [glob -nocomplain -type d -directory $spec */*]
+    if {[llength $folders] == 0} {
+        error "no bench runs in $spec"
+    }
+    set times {}
+    foreach folder $folders {
+        set log [file join $folder run.log]
+        if {![file exists $log] || ![file exists $log.cmd]} {
+            error "$folder holds no run.log with its command file"
+        }
+        set seconds [expr {[file mtime $log] - [file mtime $log.cmd]}]
+        if {$seconds < 0} {
+            error "$folder: its log is older than its command file"
+        }
+        set bench [file tail [file dirname $folder]]
+        set figures {0 0 0}
+        if {[dict exists $times $bench]} {
+            set figures [dict get $times $bench]
+        }
+        lassign $figures runs total longest
+        dict set times $bench [list [incr runs] [expr {$total + $seconds}] [expr {max($longest, $seconds)}]]
+    }
+    return $times
+}
+
+# The benches of the greatest total time, greatest first
+proc records::longest {times count} {
+    set order [lsort -integer -decreasing -index 2 [lmap {bench figures} $times {
+        list $bench {*}$figures
+    }]]
+    lrange $order 0 [expr {$count - 1}]
+}
+
+proc records::times_section {times run command} {
+    set rows [lmap entry [longest $times 5] {
+        lassign $entry bench runs total longest
+        list ``$bench`` $runs $total $longest
+    }]
+    set text [list "" "Longest benches" "---------------" "" \
+        "The five benches that took the most wall time in ``$command``, from the run\
+folders in ``$run``. A run is timed from its command file to the last write of its log, and the\
+runs of one bench add up whether or not they ran side by side." "" \
+        [table {Bench Runs "Total (s)" "Longest run (s)"} $rows]]
+    return "[wrap [join $text \n]]\n"
+}
+
 # Prose lines are folded at 78 columns. Indented lines belong to tables,
 # figures and literal blocks and are left alone. Spaces inside an inline
 # literal are held as NUL while folding, so no literal breaks.
@@ -632,6 +684,7 @@ proc records::main {arguments} {
     variable corners
     variable fit_command
     variable transistor_run
+    variable transistor_command
     variable first
     variable spacing
     variable count
@@ -663,6 +716,7 @@ proc records::main {arguments} {
     set entries [report::values $values]
     set measured [file mtime $values]
     dict set sources transistors [report::source $transistor_run]
+    set times [bench_times $transistor_run]
 
     # FIT
     if {$fits ne ""} {
@@ -748,7 +802,8 @@ change made between them shows as a difference between the model and the transis
         dict set results $corner $result
     }
     write $build/trim_transfer.dat "[transfer_data [dict get $results tt transfer]]\n"
-    write doc/records.rst [document $results $entries $fits $fit_line $notes $sources]
+    set section [times_section $times $transistor_run $transistor_command]
+    write doc/records.rst "[document $results $entries $fits $fit_line $notes $sources]$section"
     puts "records: wrote doc/records.rst and $build/trim_transfer.dat, [misses $results] miss(es)"
 }
 

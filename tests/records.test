@@ -270,6 +270,59 @@ test main-no-core {a transistor run without a netlist of ota_core stops the reco
     records::main [list -reuse [file join $scratch fits] -transistors $run]
 } -returnCodes error -match glob -result {*transistors holds no netlist of ota_core}
 
+# BENCH TIMES
+# A run folder whose command file is written at start and its log seconds later
+proc timed_run {run bench folder seconds} {
+    set path [file join $run spec $bench $folder]
+    file mkdir $path
+    foreach name {run.log.cmd run.log} {
+        close [open [file join $path $name] w]
+    }
+    file mtime [file join $path run.log.cmd] 1000000000
+    file mtime [file join $path run.log] [expr {1000000000 + $seconds}]
+}
+
+test times-known {totals, counts and the longest run per bench} -body {
+    set run [file join $scratch times]
+    timed_run $run cm_shift tt 160
+    timed_run $run cm_shift ss_hot 175
+    timed_run $run channel tt 36
+    timed_run $run supply tt 3
+    set times [records::bench_times $run]
+    list [dict get $times cm_shift] [dict get $times channel] [records::longest $times 2]
+} -result {{2 335 175} {1 36 36} {{cm_shift 2 335 175} {channel 1 36 36}}}
+
+test times-order {the longest total comes first in either order of the folders} -body {
+    set run [file join $scratch order]
+    timed_run $run alpha tt 10
+    timed_run $run beta tt 40
+    set first [lindex [records::longest [records::bench_times $run] 1] 0 0]
+    set run [file join $scratch reverse]
+    timed_run $run alpha tt 40
+    timed_run $run beta tt 10
+    list $first [lindex [records::longest [records::bench_times $run] 1] 0 0]
+} -result {beta alpha}
+
+test times-no-log {a run folder without its log fails} -body {
+    set run [file join $scratch nolog]
+    timed_run $run supply tt 3
+    file mkdir [file join $run spec supply ss_hot]
+    records::bench_times $run
+} -returnCodes error -match glob -result {*holds no run.log*}
+
+test times-no-runs {a run with no bench folders fails} -body {
+    records::bench_times [file join $scratch empty]
+} -returnCodes error -match glob -result {no bench runs in*}
+
+test times-section {the section tables the five longest benches} -body {
+    set run [file join $scratch section]
+    foreach bench {a b c d e f} seconds {1 2 3 4 5 6} {
+        timed_run $run $bench tt $seconds
+    }
+    set text [records::times_section [records::bench_times $run] $run {signoff run x}]
+    list [regexp {Longest benches} $text] [regexp -all {   \* - ``} $text] [regexp {``a``} $text]
+} -result {1 5 0}
+
 # JOBS
 test jobs-status {jobs run two at a time and a failing one keeps its status} -body {
     set jobs {}
