@@ -66,7 +66,7 @@ bdifference_q difference_q 0 v = v(outp_q) - v(outn_q)
 
 .control
 set num_threads=1
-save difference_i difference_q done
+save difference_i difference_q done vsupply#branch
 tran 2n $&tstop 0 10n
 
 * WINDOWS
@@ -102,6 +102,16 @@ if done_average = unmeasured
 end
 let done_level = done_average / vdd
 
+* SUPPLY CURRENT
+* Over one whole clock period after done, with both trims idle.
+let idd = 1
+meas tran idd avg i(vsupply) from=$&tafter_start to=$&tafter_stop
+if idd > 0
+  echo "error: no supply current measured"
+  quit 1
+end
+let idd_ma = -1e3 * idd
+
 * OFFSETS AND GAINS
 * Each result starts at a level that the output cannot reach, because a
 * failed meas keeps the old value.
@@ -131,5 +141,6 @@ echo "gain_i = $&gain_i"
 echo "gain_q = $&gain_q"
 echo "done_level = $&done_level"
 echo "done_us = $&done_us"
+echo "idd_ma = $&idd_ma"
 .endc
 .end
