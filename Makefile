@@ -38,7 +38,7 @@ channel: all
 # RECORDS OUTSIDE CI
 # Both write their table even when rows miss, because the misses are part
 # of the record. The table script fails when the run left no values.
-MISMATCH := signoff sim signoff/tapvane.toml channel cm_shift comparator startup --corner tt --samples 100 -j 7 --out build/mismatch
+MISMATCH := signoff sim signoff/tapvane.toml channel cm_shift comparator startup iq_match --corner tt --samples 100 -j 7 --out build/mismatch
 CROSSING_CORNERS := slow_cold,fast_hot_low,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 CROSSINGS := signoff sim benches/crossings.toml closed_loop dm_loop cm_loop cm_shift hd3 noise supply startup headroom_op dac_ref trim_range dac_dnl comparator channel --corner $(CROSSING_CORNERS) --samples 0 -j 5 --out build/crossings
 
