@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 470 0 0 {name=lM3d lab=fold}
 C {lab_pin.sym} -20 500 0 0 {name=lM3g lab=fold}
 C {lab_pin.sym} 20 530 0 0 {name=lM3s lab=vss}
 C {lab_pin.sym} 20 500 0 0 {name=lM3b lab=vss}
-T {a quarter of M4 and M5, 1.3 % wider because their drains sit 0.6 V above it, so each output is 10 uA at tt; its error moves both outputs alike} 60 410 0 0 0.2 0.2 {}
+T {a quarter of M4 and M5, 1.3 % wider because their drains sit 0.21 V above it at tt, so each output is 10 uA there; its error moves both outputs alike} 60 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M4 L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=lM4d lab=iref_i}
 C {lab_pin.sym} 380 500 0 0 {name=lM4g lab=fold}
