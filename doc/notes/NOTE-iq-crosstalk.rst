@@ -1,5 +1,5 @@
 I to Q crosstalk through the shared sources
-==========================================
+===========================================
 
 I and Q share ``vdd``, ``vcm``, ``iref``, the clock and the gain pins. The
 ``iq_crosstalk`` bench drives I to 1 Vpp at 1 MHz at 26 dB with Q's mixer at
@@ -36,14 +36,12 @@ Figures
 All from ``ota_core``'s extracted layout (capacitance only) and the other
 blocks' schematics, run folder ``build/pair_final``:
 
-======================  =============  ===================
-Case                    Crosstalk, dB  Clock on Q, mV
-======================  =============  ===================
-tt, 12 seeds            -149.5 to      below 1e-4
-                        -130.2 (seed 8)
-five corners, nominal   -158.9 to      below 1e-3
-                        -139.9 (ss_hot)
-======================  =============  ===================
+======================  ==========================  ==================
+Case                    Crosstalk, dB               Clock on Q, mV
+======================  ==========================  ==================
+tt, 12 seeds            -149.5 to -130.2 (seed 8)   4.2e-6 to 9.8e-5
+Five corners, nominal   -158.9 to -139.9 (ss_hot)   5.5e-6 to 1.0e-4
+======================  ==========================  ==================
 
 Without mismatch Q rejects the shared ripple as common mode and reads
 -146 dB at tt, so the row over 12 seeds is the one that sees a real path.
