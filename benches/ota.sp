@@ -3,8 +3,8 @@
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.9
-* The bias bank's PMOS mirror feeds ib_ota with 10 uA from vdd.
-Iib vdd ib 10u
+* The bias bank's PMOS mirror feeds ib_ota with 40 uA from vdd.
+Iib vdd ib 40u
 
 * AMPLIFIER
 * lowgain_n high: the core as compensated at gains of 10 and 20.

@@ -18,23 +18,23 @@ C {iopin.sym} -800 800 0 0 {name=p10 lab=ib}
 C {iopin.sym} -800 900 0 0 {name=p11 lab=lowgain_n}
 T {STAGE 1 AND BIAS MIRRORS} -40 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=4 W=280 nf=1 ad=81.2 as=81.2 pd=560.58 ps=560.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1d lab=s1p}
+C {lab_pin.sym} 20 -30 0 0 {name=l1d lab=x1p}
 C {lab_pin.sym} -20 0 0 0 {name=l1g lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l1s lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l1b lab=vss}
 T {gm/ID 18.6 at 50 uA with the source 0.35 V above vss, gm1 0.93 mS for noise; lvt for tail headroom; L 4 for gain and 1/f noise} 60 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=4 W=280 nf=1 ad=81.2 as=81.2 pd=560.58 ps=560.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l2d lab=s1n}
+C {lab_pin.sym} 420 -30 0 0 {name=l2d lab=x1n}
 C {lab_pin.sym} 380 0 0 0 {name=l2g lab=inn}
 C {lab_pin.sym} 420 30 0 0 {name=l2s lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l2b lab=vss}
 T {matches M1} 460 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=4 W=200 nf=1 ad=58.0 as=58.0 pd=400.58 ps=400.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=4 W=205 nf=1 ad=59.45 as=59.45 pd=410.58 ps=410.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l3d lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l3g lab=ib}
 C {lab_pin.sym} 820 30 0 0 {name=l3s lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l3b lab=vss}
-T {tail 100 uA, 2.5 times M4} 860 -90 0 0 0.2 0.2 {}
+T {tail 102.5 uA, 2.5625 times M4: the pair's 100 uA and the 2.5 uA of the cascode bias diode M53, which returns into the tail} 860 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=4 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l4d lab=ib}
 C {lab_pin.sym} 1180 0 0 0 {name=l4g lab=ib}
@@ -478,3 +478,53 @@ C {lab_pin.sym} 2000 4970 0 0 {name=lr4a lab=z2n}
 C {lab_pin.sym} 2000 5030 0 0 {name=lr4b lab=outn}
 C {lab_pin.sym} 1980 5000 0 0 {name=lr4c lab=vss}
 T {matches R3} 2060 4910 0 0 0.2 0.2 {}
+T {INPUT CASCODES} -40 5200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 5400 0 0 {name=M51 L=0.5 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 5370 0 0 {name=l51d lab=s1p}
+C {lab_pin.sym} -20 5400 0 0 {name=l51g lab=ncas}
+C {lab_pin.sym} 20 5430 0 0 {name=l51s lab=x1p}
+C {lab_pin.sym} 20 5400 0 0 {name=l51b lab=vss}
+T {cascode of M1, so the pair's gds no longer sets stage 1's output resistance; lvt for headroom at ss_cold; W/L 200 keeps the pole at its source, with the drain of M1 on it, to about 1.4 deg of DM margin at tt} 60 5310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 5400 0 0 {name=M52 L=0.5 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 5370 0 0 {name=l52d lab=s1n}
+C {lab_pin.sym} 380 5400 0 0 {name=l52g lab=ncas}
+C {lab_pin.sym} 420 5430 0 0 {name=l52s lab=x1n}
+C {lab_pin.sym} 420 5400 0 0 {name=l52b lab=vss}
+T {matches M51} 460 5310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 5400 0 0 {name=M53 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 5370 0 0 {name=l53d lab=ncas}
+C {lab_pin.sym} 780 5400 0 0 {name=l53g lab=ncas}
+C {lab_pin.sym} 820 5430 0 0 {name=l53s lab=tail}
+C {lab_pin.sym} 820 5400 0 0 {name=l53b lab=vss}
+T {cascode bias diode on the tail, 2.5 uA; W/L 1/8 puts its VGS 0.3 to 0.4 V above the cascodes', so M1 keeps 0.27 to 0.40 V of VDS and the cascode at least 0.32 V at every corner, and the bias follows the input common mode} 860 5310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 5400 0 0 {name=M54 L=1.25 W=62.5 nf=1 ad=18.125 as=18.125 pd=125.58 ps=125.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 5370 0 0 {name=l54s lab=vdd}
+C {lab_pin.sym} 1180 5400 0 0 {name=l54g lab=rep}
+C {lab_pin.sym} 1220 5430 0 0 {name=l54d lab=ncas}
+C {lab_pin.sym} 1220 5400 0 0 {name=l54b lab=vdd}
+T {one finger of M46, 2.5 uA into M53} 1260 5310 0 0 0.2 0.2 {}
+T {PLATE KEEPERS} -40 5600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 5800 0 0 {name=M55 L=0.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 20 5770 0 0 {name=l55d lab=wp}
+C {lab_pin.sym} -20 5800 0 0 {name=l55g lab=lowgain_n}
+C {lab_pin.sym} 20 5830 0 0 {name=l55s lab=hold}
+C {lab_pin.sym} 20 5800 0 0 {name=l55b lab=vss}
+T {holds wp at hold while C3 is out; native so that it is on with the 0.38 V of VGS left at ff_hot; minimum size because it carries only leakage, and off at a gain of 5 with its gate at vss} 60 5710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 5800 0 0 {name=M56 L=0.9 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 420 5770 0 0 {name=l56d lab=wn}
+C {lab_pin.sym} 380 5800 0 0 {name=l56g lab=lowgain_n}
+C {lab_pin.sym} 420 5830 0 0 {name=l56s lab=hold}
+C {lab_pin.sym} 420 5800 0 0 {name=l56b lab=vss}
+T {matches M55} 460 5710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 5800 0 0 {name=M57 L=1 W=14.3 nf=1 ad=4.147 as=4.147 pd=29.18 ps=29.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 5770 0 0 {name=l57s lab=vdd}
+C {lab_pin.sym} 780 5800 0 0 {name=l57g lab=hold}
+C {lab_pin.sym} 820 5830 0 0 {name=l57d lab=hold}
+C {lab_pin.sym} 820 5800 0 0 {name=l57b lab=vdd}
+T {replica of M13 at 5 uA and its current density, so hold sits within 15 mV of s1p and s1n at every corner} 860 5710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 5800 0 0 {name=M58 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 5770 0 0 {name=l58d lab=hold}
+C {lab_pin.sym} 1180 5800 0 0 {name=l58g lab=ib}
+C {lab_pin.sym} 1220 5830 0 0 {name=l58s lab=vss}
+C {lab_pin.sym} 1220 5800 0 0 {name=l58b lab=vss}
+T {5 uA into M57, an eighth of M4} 1260 5710 0 0 0.2 0.2 {}

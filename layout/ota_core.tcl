@@ -5,7 +5,7 @@
 array set size {
     Q      {nfet_01v8_lvt 17.5   4     16 0 0}
     QD     {nfet_01v8_lvt 17.5   4      0 2 0}
-    M3     {nfet_01v8     25     4      8 1 1}
+    M3     {nfet_01v8     25.625 4      8 1 1}
     M4     {nfet_01v8     20     4      4 1 1}
     M5     {nfet_01v8     20     4      2 1 1}
     M43    {nfet_01v8_lvt 19.333 4      6 0 0}
@@ -29,6 +29,12 @@ array set size {
     S5     {nfet_03v3_nvt 16.8   0.9    5 0 0}
     SD     {nfet_03v3_nvt 16.8   0.9    0 2 0}
     M49    {pfet_01v8_lvt 7.5    0.35   4 0 0}
+    MC     {nfet_01v8_lvt 25     0.5    4 0 0}
+    MD     {nfet_01v8_lvt 1      8      1 0 0}
+    MP     {pfet_01v8_lvt 62.5   1.25   1 0 0}
+    KP     {nfet_03v3_nvt 0.42   0.9    1 0 0}
+    KH     {pfet_01v8_lvt 7.15   1      2 0 0}
+    KS     {nfet_01v8     10     4      1 0 0}
 }
 set cap_side 27          ;# C1, C2
 set cap2_side 24.6       ;# C3, C4
@@ -53,6 +59,13 @@ set spacing(m4) 0.3
 
 proc grid {value} {
     format %.3fum [expr {round($value*200.0)/200.0}]
+}
+
+# A via's centre is put on the 5 nm grid first. Rounding its two edges on
+# their own can lose a step on one side, and a via1 0.255 um wide has no room
+# for its cut in the GDS.
+proc on_grid {value} {
+    expr {round($value*200.0)/200.0}
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -85,18 +98,24 @@ proc pad {layer net x y half} {
 
 # The pads give the cut 0.085 um of m1 on two sides and of m2 on all four.
 proc via1 {net x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     wire m1 $net [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     pad m2 $net $x $y 0.16
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {net x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     pad m2 $net $x $y 0.185
     pad m3 $net $x $y 0.2
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 proc via3 {net x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     pad m3 $net $x $y 0.23
     pad m4 $net $x $y 0.23
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -469,6 +488,12 @@ device XSD1L SD [expr {[g XSB5 x1] - [span SD]/2.0}] $upper3
 device XSD1R SD [expr {[g XSA5 x2] + [span SD]/2.0}] $upper3
 device XM15 M15 [expr {$left - $gap - [span M15]/2.0}] $base3
 device XM16 M15 [expr {-$left + $gap + [span M15]/2.0}] $base3
+# The input cascodes and their bias diode fill the gap between the stacks
+# and M16.
+set gap_x [expr {([g XSD1R x2] + [g XM16 x1])/2.0}]
+device XM51 MC [expr {$gap_x - ([span MC] + 0.5)/2.0}] $base3
+device XM52 MC [expr {$gap_x + ([span MC] + 0.5)/2.0}] $base3
+device XM53 MD $gap_x [expr {[g XM51 top] + 0.3}]
 set rz_y [expr {$base3 + 4.215}]
 foreach {name side} {XR1 -1 XR2 1 XR3 -1 XR4 1} {
     set x [expr {$side*([g XM16 x2] + 1.5 + 1.48)}]
@@ -481,12 +506,13 @@ foreach {name side} {XR1 -1 XR2 1 XR3 -1 XR4 1} {
     set rz($name) $x
 }
 set top3 [band_top {XQ1 XM15 XM16}]
-set ch32 {{outp outn} s1p s1n {cp cn} dcm {dref rep} pcas}
+set ch32 {{outp outn} s1p s1n {cp cn} dcm dref rep pcas x1p x1n ncas}
 set base2 [expr {[channel ch32 [expr {$top3 + 1.0}] $ch32] + 1.2}]
 
 # BAND 2
 centred_row {XM13 M13 XM8A M8A XM8B M8B XM44 M44 XM11A M11L XM11B M11 XM11C M11R XM46 M46 XM47 M47
     XM12C M11L XM12B M11 XM12A M11R XM45 M44 XM9B M8B XM9A M9A XM14 M13} $base2 0.3
+device XM54 MP [expr {[g XM14 x2] + 0.3 + [span MP]/2.0}] $base2
 set base1 [expr {[band_top {XM13 XM8A XM11A}] + 1.0}]
 
 # BAND 1
@@ -528,6 +554,18 @@ foreach {name under side} {XM49 XM11A -1 XM50 XM12A 1} {
     device $name M49 [expr {$side*($s1_drop + 3.67)}] [expr {[g $under top] + 0.275}]
 }
 
+# BAND 0
+# The plate keepers sit above band 1, outside the n-well, each over its
+# capacitor. The hold replica M57 takes the free end of the load row and its
+# sink M58 sits above it.
+device XM57 KH [expr {[g XM6 x1] - 0.3 - [span KH]/2.0}] $upper1
+set base0 [expr {$top1 + 2.0}]
+device XM55 KP $cap(XC3) $base0
+device XM56 KP $cap(XC4) $base0
+device XM58 KS [g XM57 x] $base0
+set top0 [band_top {XM55 XM56 XM58}]
+channel ch0 [expr {$top0 + 1.0}] {lowgain_n hold {ib wp wn}}
+
 set edge 0
 foreach name [array names geo] {
     set edge [expr {max($edge, -[g $name x1], [g $name x2])}]
@@ -541,6 +579,17 @@ foreach {base net} [list $upper1 vdd $base1 vdd $base2 vdd $upper3 vss $base3 vs
     hwire m2 $net -$edge $edge $base
     foreach x [list -$edge $edge] {via2 $net $x $base}
 }
+
+# Band 0 lies above the vdd spines, so its vss rail comes up from band 3
+# outside the right spine, and ib comes up from ch43 outside the left one.
+set outside [expr {$edge + 1.0}]
+hwire m2 vss -$edge $outside $base0
+hwire m2 vss $edge $outside $upper3
+via2 vss $outside $upper3
+via2 vss $outside $base0
+vwire m3 vss $outside $upper3 $base0
+point ib ch43 -$outside $base0 0
+point ib ch0 -$outside $base0 0
 foreach x [list -$edge $edge] {
     vwire m3 vdd $x [expr {$base2 - 0.5}] [expr {$upper1 + 0.5}]
     vwire m3 vss $x [expr {$base4 - 0.5}] [expr {$upper3 + 0.5}]
@@ -629,6 +678,13 @@ gate_point XM9B 3 dcm ch32 -0.6
 drain_point XM9A 1 cn ch32 -0.6
 drain_point XM14 end outn ch32 -0.6
 gate_point XM14 7 s1n ch32 -0.6
+# A single finger has its drain on column 1, outside the usual lists.
+strap XM54 {0} [row_y XM54 1.0] vdd
+to_rail XM54 vdd
+gate_bar XM54 0 0 rep
+gate_point XM54 0 rep ch32
+via1 ncas [col XM54 1] [row_y XM54 3.0]
+column_point XM54 1 ncas ch32 0.6 3.0
 
 # BAND 3 WIRING
 # Drain columns of the quad run A B B A A B B A on the lower row and the
@@ -646,8 +702,8 @@ foreach row {0 1} {
         incr index
     }
     strap $name [sources $name] [row_y $name 1.0] tail
-    strap $name $columns(A) [row_y $name 2.5] s1p
-    strap $name $columns(B) [row_y $name 4.0] s1n
+    strap $name $columns(A) [row_y $name 2.5] x1p
+    strap $name $columns(B) [row_y $name 4.0] x1n
     foreach {side net device} {top inp A bottom inn B} {
         set xs {}
         lassign [real_fingers $name] first last
@@ -659,10 +715,10 @@ foreach row {0 1} {
         hwire m2 $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [pad_y $name $side]
     }
 }
-point s1p ch32 [expr {$centre - 18.0}] [row_y XQ0 2.5]
-via2 s1p [expr {$centre - 18.0}] [row_y XQ1 2.5]
-point s1n ch32 [expr {$centre + 16.0}] [row_y XQ0 4.0]
-via2 s1n [expr {$centre + 16.0}] [row_y XQ1 4.0]
+point x1p ch32 [expr {$centre - 18.0}] [row_y XQ0 2.5]
+via2 x1p [expr {$centre - 18.0}] [row_y XQ1 2.5]
+point x1n ch32 [expr {$centre + 16.0}] [row_y XQ0 4.0]
+via2 x1n [expr {$centre + 16.0}] [row_y XQ1 4.0]
 point tail ch43 [expr {$centre + 4.0}] [row_y XQ1 1.0]
 via2 tail [expr {$centre + 4.0}] [row_y XQ0 1.0]
 set inp_x [expr {$centre - 10.0}]
@@ -680,6 +736,35 @@ foreach {name drain index dx gate_finger} {XM15 outp 3 0.6 5 XM16 outn 0 -0.6 4}
     drain_point $name $index $drain ch32 $dx
     gate_point $name $gate_finger ib ch43 $dx
 }
+
+# INPUT CASCODES
+# Each cascode takes its source from its own quad drain track and gives its
+# drain to the stage-1 output track. The gates are joined in m1 and rise to
+# the bias diode above them, whose drain also leaves for M54.
+foreach {name source drain} {XM51 x1p s1p XM52 x1n s1n} {
+    simple $name ncas $source $drain
+}
+column_point XM51 0 x1p ch32 -0.6
+drain_point XM51 1 s1p ch32 0.6
+drain_point XM52 0 s1n ch32 -0.6
+column_point XM52 4 x1n ch32 0.6
+join_bars ncas {XM51 XM52}
+set cascode_gate_y [pad_y XM51 top]
+set diode_y [row_y XM53 0.5]
+via1 ncas $gap_x $cascode_gate_y
+vwire m2 ncas $gap_x $cascode_gate_y $diode_y 0.32
+gate_bar XM53 0 0 ncas
+via1 ncas [col XM53 0] $diode_y
+hwire m2 ncas [col XM53 0] $gap_x $diode_y
+via1 ncas $gap_x [pad_y XM53 top]
+vwire m2 ncas $gap_x $diode_y [pad_y XM53 top] 0.32
+set ncas_x [expr {$gap_x - 2.4}]
+via2 ncas $ncas_x $diode_y
+point ncas ch32 $ncas_x $diode_y 0
+via1 tail [col XM53 1] $diode_y
+set tail_x [expr {$gap_x + 3.0}]
+hwire m2 tail $tail_x [col XM53 1] $diode_y
+point tail ch43 $tail_x $diode_y
 
 # Rz from the output (upper end) to the lower plate of Cc (lower end)
 foreach {rname cname out z side} {XR1 XC1 outp zp -1 XR2 XC2 outn zn 1} {
@@ -737,6 +822,39 @@ hwire m2 lowgain_n {*}$gate_ends $gate_y
 set lowgain_x -3.0
 via2 lowgain_n $lowgain_x $gate_y
 vwire m3 lowgain_n $lowgain_x $gate_y [expr {$gate_y + 0.8}]
+point lowgain_n ch0 $lowgain_x [expr {$gate_y + 0.8}] 0
+
+# PLATE KEEPERS
+# Each top plate rises in m4 from its capacitor to the keepers' channel.
+# The keepers' single fingers are 0.42 um wide, so their source and drain
+# are taken inside the diffusion and led outwards.
+foreach {name cname plate} {XM55 XC3 wp XM56 XC4 wn} {
+    set level $track(ch0,$plate)
+    set riser [expr {$cap($cname) - 2.0}]
+    vwire m4 $plate $riser [expr {$cap_y + 8.0}] [expr {$level + 0.23}] 0.46
+    via3 $plate $riser $level
+    pad m3 $plate $riser $level 0.25
+    point $plate ch0 $riser $level 0
+    set y [row_y $name 0.21]
+    via1 hold [col $name 0] $y
+    column_point $name 0 hold ch0 -1.0 0.21
+    via1 $plate [col $name 1] $y
+    column_point $name 1 $plate ch0 1.0 0.21
+    gate_bar $name 0 0 lowgain_n
+    gate_point $name 0 lowgain_n ch0 -0.6
+}
+
+# Hold replica and its sink
+simple XM57 hold vdd hold
+to_rail XM57 vdd
+diode XM57 hold
+drain_point XM57 0 hold ch0 0.6
+strap XM58 {0} [row_y XM58 1.0] vss
+to_rail XM58 vss
+gate_bar XM58 0 0 ib
+gate_point XM58 0 ib ch0 -0.6
+via1 hold [col XM58 1] [row_y XM58 3.0]
+column_point XM58 1 hold ch0 0.6 3.0
 
 # Stack ends: ta and tb in the lower row, dcm and dref in the upper one
 set stack_w [lindex $size(S6) 1]
@@ -889,5 +1007,5 @@ foreach name {XR1 XR2 XR3 XR4} {
 check_shorts
 file mkdir $root/build/layout
 select top cell
-puts "ota_core: [format %.1f [expr {2*$edge}]] um x [format %.1f [expr {$top1 + 0.5}]] um"
+puts "ota_core: [format %.1f [expr {2*$outside}]] um x [format %.1f [expr {$track(ch0,ib) + 0.5}]] um"
 gds write $root/build/layout/ota_core.gds
