@@ -13,7 +13,7 @@ xbias vdd 0 iref ib_ota ib_ref ib_cmp bias
 Vib ib_ota ib 0
 Xdiode ib ib 0 0 sky130_fd_pr__nfet_01v8 L=4 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 Vtail tail 0 0.35
-Xtail tail ib 0 0 sky130_fd_pr__nfet_01v8 L=4 W=200 nf=1 ad=58.0 as=58.0 pd=400.58 ps=400.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
+Xtail tail ib 0 0 sky130_fd_pr__nfet_01v8 L=4 W=205 nf=1 ad=59.45 as=59.45 pd=410.58 ps=410.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 
 .control
 set num_threads=1
@@ -23,12 +23,12 @@ let tail_pct = 1e9
 op
 let ib = i(Vib)
 let itail = -i(Vtail)
-if ib > 35u and ib < 45u and itail > 90u and itail < 110u
+if ib > 35u and ib < 45u and itail > 92.5u and itail < 112.5u
   let bias_pct = 100*(ib/40u - 1)
-  let core_pct = 100*(itail/(2.5*ib) - 1)
-  let tail_pct = 100*(itail/100u - 1)
+  let core_pct = 100*(itail/(2.5625*ib) - 1)
+  let tail_pct = 100*(itail/102.5u - 1)
 else
-  echo "bias_match: ib $&ib and tail $&itail are not near 40 and 100 uA"
+  echo "bias_match: ib $&ib and tail $&itail are not near 40 and 102.5 uA"
   quit 1
 end
 echo "bias_pct = $&bias_pct"
