@@ -10,12 +10,13 @@ Tapvane channel: gain changes after a search at 20 dB, offset and settling at ea
 .csparam half_vdd={0.5*vdd}
 
 * PLATE PRESET
-* The switched plates of the 14 dB Miller capacitors are held at vss
-* (plate=0) or vdd (plate=1), the two ends of where leakage can leave them
-* while the capacitors are out, and let go at 5 us, after the start-up and
-* before the search. An .ic alone does not hold them, because the supply is
-* at zero at the operating point and the drain junction of the switch pulls
-* a plate preset to vdd below 0.4 V within 0.2 us.
+* The switched plates of the 14 dB Miller capacitors are forced to vss
+* (plate=0) or vdd (plate=1) through the core's keepers and let go at 5 us,
+* after the start-up and before the search. The keepers must bring them back
+* to stage 1's level before the first switch-in. An .ic alone does not hold
+* them, because the supply is at zero at the operating point and the drain
+* junction of the switch pulls a plate preset to vdd below 0.4 V within
+* 0.2 us.
 .param plate=0
 .csparam trelease=5u
 eplate platerail 0 vdd 0 {plate}

@@ -12,20 +12,24 @@ generated from the GDS by ``klayout -zz -r layout/png.py``.
 Floorplan
 ---------
 
-The core is built in four bands, from the bottom:
+The core is built in five bands, from the bottom:
 
 - the bias mirrors and CMFB tails (M17, M43, M5, M4, M48, M3, M18), all at
   L = 4 um;
 - the input quad (M1, M2) with its dummies, the CMFB stacks in two rows with
-  theirs, the sinks M15 and M16, and the Rz resistors R1 and R2 with R3 and
-  R4 just outside them;
+  theirs, the input cascodes M51 and M52 with their bias diode M53 in the gap
+  right of the stacks, the sinks M15 and M16, and the Rz resistors R1 and R2
+  with R3 and R4 just outside them;
 - stage 2 (M13, M14) on the outside, then the controlled loads (M8, M9),
   their cascodes (M44, M45), the CMFB diodes (M11, M12) and the cascode bias
   (M46, M47) in the middle, all in one n-well, with the switches M49 and M50
-  on top of M11A and M12A;
+  on top of M11A and M12A and the cascode diode's feed M54 at the right
+  end;
 - the fixed-load diode M10 with the Miller capacitors C1 and C2 on either
   side and the 14 dB capacitors C3 and C4 over it, and the fixed loads M6
-  and M7 above.
+  and M7 above, with the hold replica M57 at the left end of their row;
+- above the n-well, the plate keepers M55 and M56, each over its capacitor,
+  and the hold replica's sink M58, with their own channel on top.
 
 Inside a device the sources are strapped on the lowest m2 track and the
 drains on the next one, and the gate contacts are joined by an m1 bar on the
@@ -52,7 +56,21 @@ The 14 dB branch is drawn as follows:
 
 C3 and C4 sit over M10 in the m3 gaps between the ``pfix`` drop on the centre
 line and the ``s1p`` and ``s1n`` drops, and M49, M50, R3 and R4 use space that
-was empty, so the outline is unchanged.
+was empty.
+
+The plate keepers are drawn as follows:
+
+- Each top plate rises in m4 from its capacitor to its track in the keepers'
+  channel, where an m3 pad of 0.5 um by 0.5 um keeps the m3 area rule.
+- The keepers are single fingers 0.42 um wide, so their source and drain
+  are taken by a via1 inside the diffusion and led outwards in m2.
+- The keepers' band lies above the ``vdd`` spines, so its ``vss`` rail comes
+  up in m3 outside the right spine from band 3, and ``ib`` comes up outside
+  the left spine from the lower channel.
+
+M51 and M52 sit side by side rather than as mirror images. A threshold
+offset between the cascodes reaches the input divided by the input devices'
+own gain, so their placement does not set the offset.
 
 Every port is labelled on m3 in the top cell. ``sensep`` and ``sensen`` are
 labelled on their m3 jogs between the two stack rows, away from ``outp`` and
@@ -135,34 +153,40 @@ each capacitor pair are 1.46 um away from mirror symmetry.
      - 53.445 (all four)
    * - M6, M7
      - -37.965, 37.965
-     - 222.340
+     - 225.540
    * - M8, M9
-     - -69.830, 69.830
-     - 124.412
+     - -73.330, 73.330
+     - 127.612
    * - M44, M45
-     - -55.235, 55.235
-     - 132.537
+     - -57.235, 57.235
+     - 135.737
    * - M11, M12
-     - -28.865, 28.865
-     - 124.412
+     - -29.365, 29.365
+     - 127.612
    * - M13, M14
-     - -91.335, 91.335
-     - 132.537
+     - -94.835, 94.835
+     - 135.737
    * - M15, M16
      - -85.135, 85.135
      - 54.822
    * - M17, M18
-     - -83.490, 83.490
+     - -87.780, 87.780
      - 14.618
    * - M49, M50
      - -41.035, 41.035
-     - 172.247
+     - 175.447
+   * - M51, M52
+     - 68.713, 73.963
+     - 48.447
+   * - M55, M56
+     - -18.683, 18.683
+     - 240.154
    * - C1, C2
      - -84.000, 84.000
-     - 198.842
+     - 202.042
    * - C3, C4
      - -18.683, 18.683
-     - 198.842
+     - 202.042
    * - R1, R2
      - -95.360, 95.360
      - 39.377
@@ -177,9 +201,12 @@ centroids were 26 um apart along the row.
 Area
 ----
 
-The core is 204.1 um by 234.3 um. ``signoff run signoff/ota_core.toml``
-reports ``ota_core.area_um2`` = 47,826 um2, inside the 50,000 um2 budget.
-The widest band is the bias band with M17 and M18, which sets the width.
+The core is 217.1 um by 253.9 um. ``signoff run signoff/ota_core.toml``
+reports ``ota_core.area_um2`` = 55,163 um2, which misses the architecture's
+50,000 um2 budget by 10 %. The core was 212.7 um by 234.3 um before the
+input cascodes and plate keepers, and the keepers' band above the n-well
+adds 16.4 um of height. The widest band is the bias band with M17 and M18,
+which sets the width.
 
 Results
 -------
@@ -202,11 +229,11 @@ feedback network on each output.
      - ff_cold
      - ff_hot
    * - Extracted layout
-     - 73.9
-     - 76.4
-     - 60.8
-     - 89.6
-     - 71.0
+     - 73.8
+     - 76.1
+     - 60.4
+     - 90.1
+     - 71.2
    * - Schematic
      - 80.2
      - 82.3
@@ -220,7 +247,7 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic``.
 Wiring capacitance
 ------------------
 
-The run's extraction gives 6,647 fF of wiring capacitance in all
+The run's extraction gives 7,113 fF of wiring capacitance in all
 (``ota_core.wiring_fF``). The table sums, for each main net, every
 capacitor of the run's extracted netlist
 (``build/signoff/ota_core/netlists/ota_core.spice``) that touches the net, to
@@ -232,39 +259,46 @@ ground and to other nets.
    * - Net
      - Wiring (fF)
    * - ``s1p``, ``s1n``
-     - 361, 365
+     - 345, 337
+   * - ``x1p``, ``x1n``
+     - 88, 83
    * - ``outp``, ``outn``
-     - 178, 178
+     - 179, 178
    * - ``inp``, ``inn``
      - 112, 119
    * - ``tail``
-     - 119
+     - 129
+   * - ``ncas``
+     - 49
    * - ``zp``, ``zn``
-     - 108, 108
+     - 110, 110
    * - ``z2p``, ``z2n``
-     - 108, 108
+     - 111, 111
    * - ``wp``, ``wn``
-     - 65, 65
+     - 71, 71
+   * - ``hold``
+     - 25
    * - ``dcm``, ``dref``
      - 581, 292
    * - ``cp``, ``cn``
-     - 214, 214
+     - 211, 213
    * - ``pfix``
-     - 358
+     - 367
    * - ``pcas``
-     - 131
+     - 171
    * - ``ib``
-     - 285
+     - 330
    * - ``vcm``
-     - 108
+     - 109
    * - ``sensep``, ``sensen``
      - 31, 31
    * - ``lowgain_n``
-     - 16
+     - 34
 
 ``dcm`` is the largest because it reaches the gates of M8, M9 and the three
 units of M11 across the whole middle band. ``z2p`` and ``z2n`` include their
-runs to the edges, and ``wp`` and ``wn`` the switches' drains.
+runs to the edges, and ``wp`` and ``wn`` the switches' drains and the
+risers to the keepers.
 
 In the channel
 --------------

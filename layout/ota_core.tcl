@@ -992,6 +992,7 @@ foreach {label names} {
     M6 XM6 M7 XM7 M8 {XM8A XM8B} M9 {XM9A XM9B} M44 XM44 M45 XM45
     M11 {XM11A XM11B XM11C} M12 {XM12A XM12B XM12C} M13 XM13 M14 XM14
     M15 XM15 M16 XM16 M17 XM17 M18 XM18 M49 XM49 M50 XM50
+    M51 XM51 M52 XM52 M55 XM55 M56 XM56
 } {
     set items {}
     foreach name $names {lappend items $name [fingers $name]}
