@@ -246,7 +246,8 @@ The worst figure over the five corners with ``ota_core`` from its
 extraction and the other leaves on their schematics, from ``signoff sim
 signoff/tapvane.toml closed_loop dm_loop cm_loop --samples 0 -j 2``
 (``build/core_final_loops``), the same with ``hd3`` (``build/core_final_hd3``)
-and ``gain_steps`` (``build/core_final_gs``):
+and ``gain_steps`` (``build/core_final_gs``). The CM shift was run at
+ss_hot only, its worst corner in the last sign-off (``build/core_final_cms``):
 
 =========================  =================  =================  =================
 Figure                     Gain of 5          Gain of 10         Gain of 20
@@ -255,6 +256,7 @@ Bandwidth from the source  9.77 MHz, ss_hot   9.42 MHz, ss_hot   4.21 MHz, ss_ho
 DM phase margin            61.3 deg, ff_cold  60.5 deg, ff_cold  71.7 deg, ff_cold
 CM phase margin            68.8 deg, ff_cold  55.7 deg, ff_cold  55.0 deg, ff_cold
 HD3 at 1 Vpp and 1 MHz     -72.1 dBc, ss_hot  -71.1 dBc, ss_hot  -68.5 dBc, ss_hot
+CM shift at 1 Vpp, ss_hot  6.34 mV            6.29 mV            6.26 mV
 Gain from the pins         -0.014 dB, ff_hot  -0.018 dB, ff_hot  -0.029 dB, ff_hot
 =========================  =================  =================  =================
 
@@ -262,8 +264,9 @@ The gain from the pins falls short of its nominal by the loop gain alone,
 so the error grows with the noise gain and is largest at ff_hot, where the
 OTA's DC gain is lowest. The input cascodes raised A0 there about 2.8 times
 at a gain of 20 (see the note on the gain of the OTA core). Against the
-core before them, the margins fell by 1 to 3 deg and HD3 improved by 5 to
-6 dB.
+core before them, the margins fell by 1 to 3 deg, HD3 improved by 5 to
+6 dB, and the CM shift at ss_hot rose from 3.4 to 6.3 mV, mostly in the set
+point (see the note on the gain of the OTA core).
 
 Operating point
 ---------------

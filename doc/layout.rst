@@ -235,14 +235,15 @@ feedback network on each output.
      - 90.1
      - 71.2
    * - Schematic
-     - 80.2
+     - 80.4
      - 82.3
-     - 65.4
-     - 98.2
-     - 77.7
+     - 65.3
+     - 99.1
+     - 78.1
 
-The schematic row comes from ``signoff sim signoff/ota_core.toml ota --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic``.
+The extracted row comes from ``signoff run signoff/ota_core.toml`` and the
+schematic row from ``signoff sim signoff/ota_core.toml ota --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`` (``build/core_ota_sch``).
 
 Wiring capacitance
 ------------------
@@ -307,7 +308,8 @@ In the channel
 the channel is simulated on the extracted core. The table compares the
 extracted and the schematic core at tt and a gain of 10 (a gain of 5 where
 the row says so), from ``signoff sim signoff/tapvane.toml closed_loop dm_loop
-cm_loop --corner tt`` and the same with ``--schematic``. Both use the
+cm_loop --corner tt`` (``build/core_final_loops``) and the same with
+``--schematic`` (``build/core_sch_tt``). Both use the
 schematic netlists of ``bias`` and ``feedback``.
 
 .. list-table:: tt
@@ -317,26 +319,26 @@ schematic netlists of ``bias`` and ``feedback``.
      - Extracted core
      - Schematic core
    * - ``closed_loop bw_mhz``
-     - 12.00
-     - 13.27
+     - 11.98
+     - 13.28
    * - ``closed_loop gain_err_pct``
-     - 0.435
-     - 0.436
+     - 0.083
+     - 0.083
    * - ``dm_loop pm_deg``
-     - 64.7
-     - 63.0
+     - 63.3
+     - 61.5
    * - ``dm_loop ugf_mhz``
-     - 6.80
-     - 7.34
+     - 6.66
+     - 7.23
    * - ``dm_loop pm_deg``, gain of 5
-     - 65.5
-     - 64.3
+     - 64.1
+     - 62.9
    * - ``cm_loop pm_deg``
-     - 62.8
-     - 63.8
+     - 59.9
+     - 61.6
    * - ``cm_loop ugf_mhz``
-     - 5.68
-     - 6.23
+     - 5.71
+     - 6.24
 
 The wiring on ``s1p``, ``s1n`` and the outputs lowers the closed-loop
 bandwidth by 10% and the loop crossings by 7 to 9%.

@@ -18,10 +18,11 @@ comes from A0 itself, which moves with the gain setting:
 
 - Taken one by one, the three errors give A0 = NG/(1 - G/G_nominal) of
   1340, 1840 and 2240 at noise gains of 6, 11 and 21.
-- Stage 2 is loaded by 10 kOhm in parallel with its feedback string, about
-  3.8, 5.3 and 6.8 kOhm at ff_hot for gains of 5, 10 and 20. These are in
-  the ratio 1 : 1.39 : 1.79, close to the 1 : 1.37 : 1.67 of A0, so
-  stage 2's gain is set by the load and A0 is lowest at the lowest gain.
+- Stage 2 is loaded by 10 kOhm in parallel with its feedback string of 6,
+  11 or 21 units, about 3.8, 5.3 and 6.9 kOhm with the unit's 1.036 kOhm
+  at tt. These are in the ratio 1 : 1.39 : 1.79, near the 1 : 1.37 : 1.67
+  of A0, so stage 2's gain is mostly set by the load and A0 is lowest at
+  the lowest gain.
 - Stage 1 was the other weak part. Its output resistance was the input
   pair's drain resistance in parallel with the loads, and the pair's gds
   (4.3 uS at L = 4 um) does not fall with a longer channel. Lengthening
@@ -91,6 +92,15 @@ and the mean at 26 dB is within 0.029 dB at every corner, inside the
 The cascodes cost some margin in the extracted core at tt (``signoff sim
 signoff/tapvane.toml dm_loop cm_loop --corner tt``): the DM margin at a gain
 of 10 fell from 64.7 to 63.3 deg, and the worst CM margin of the three gains
-from 62.2 to 59.5 deg (both before from the note on the Rin array). The worst over
-ss_cold and ff_hot is 62.1 deg DM (ss_cold) and 56.4 deg CM (ff_hot), and
-the sense headroom at ss_cold is 68 mV (``build/core_loops_ext``).
+from 62.2 to 59.5 deg (both before from the note on the Rin array). Over
+the five corners the worst is 60.5 deg DM and 55.0 deg CM, both at ff_cold
+(``build/core_final_loops``), and the sense headroom at ss_cold is 68 mV
+(``build/core_loops_ext``).
+
+The output CM shift at 1 Vpp (``cm_shift``, extracted core) is 0.36 mV at
+tt and 6.29 mV at ss_hot (``build/core_final_cms_tt`` and
+``build/core_final_cms``), against 0.75 and 3.43 mV in the last sign-off
+table and the 15 mV limit of the specification. Most of the rise at ss_hot
+is in the CM set point, and it predates the cascodes: a scratch ``.op`` of
+the channel at ss_hot put the set point at 3.98 mV with the previous
+schematic and at 4.60 mV with the cascodes (0.97 and 0.23 mV at tt).
