@@ -324,7 +324,7 @@ Budgets out of reach
 
 Four budgets of the architecture are missed while their rows are met. The
 note on the amplifier budgets records at least three attempts on each of the
-first three, and the two tried on the CM margin are given below.
+first three, and the note on the CM margin at tt those on the fourth.
 
 - The whole-channel supply at tt is 1.093 mA with the input cascodes and
   the plate keepers (``signoff sim signoff/tapvane.toml supply --corner
@@ -345,7 +345,7 @@ first three, and the two tried on the CM margin are given below.
 
 - The CM margin at tt is 59.9 deg on the extracted core, 0.1 deg under its
   60 deg budget. It met the budget once the CMFB mirror was shortened to
-  L = 1.25 um (62.8 deg at tt on the extracted core), and the input
-  cascodes took 2.9 deg of it. The keepers take none (61.6 deg at tt on the
-  schematic with and without them), and halving the cascodes' width gives
-  the same 61.6 deg (scratch copies of the netlist, not kept).
+  L = 1.25 um (62.8 deg at tt on the extracted core). On the schematic the
+  load cascodes at L = 1 um then took 1.8 deg and the input cascodes
+  0.4 deg, and the extraction takes 1.7 deg (see the note on the CM margin
+  at tt).

@@ -92,7 +92,9 @@ and the mean at 26 dB is within 0.029 dB at every corner, inside the
 The cascodes cost some margin in the extracted core at tt (``signoff sim
 signoff/tapvane.toml dm_loop cm_loop --corner tt``): the DM margin at a gain
 of 10 fell from 64.7 to 63.3 deg, and the worst CM margin of the three gains
-from 62.2 to 59.5 deg (both before from the note on the Rin array). Over
+from 62.2 to 59.5 deg (both before from the note on the Rin array). Of
+the CM margin the input cascodes take only 0.4 deg on the schematic (see
+the note on the CM margin at tt). Over
 the five corners the worst is 60.5 deg DM and 55.0 deg CM, both at ff_cold
 (``build/core_final_loops``), and the sense headroom at ss_cold is 68 mV
 (``build/core_loops_ext``).
