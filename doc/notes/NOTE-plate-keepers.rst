@@ -55,8 +55,8 @@ ff_hot   1.599 V        0.082        0.132    0.090     0.120     0.092
 =======  =============  ===========  =======  ========  ========  =====
 
 The same run with the plates preset to ``vdd`` (``--at plate=1 --out
-build/core_final_gc1``) gave the same times to the last printed digit,
-since the keepers have brought either preset back to ``hold`` long before
-the first switch-in. The first switch-in is no longer the slowest change,
+build/core_final_gc1``) gave the same times at four corners and within
+0.6 ns at ff_hot, since the keepers have brought either preset back to
+``hold`` long before the first switch-in. The first switch-in is no longer the slowest change,
 and the row ``gain_settle`` (at most 1 us) is met with 0.160 us at worst
 (ss_hot).
