@@ -37,7 +37,8 @@ pair's gds no longer sets stage 1's output resistance. Their gates
 (``ncas``) come from a diode M53 (W/L = 1/8, 2.5 uA from M54, a one-finger
 copy of M46) whose source is the tail, so the cascode bias follows the
 input common mode. The tail M3 grew from 200 to 205 um to carry the
-diode's 2.5 uA, and the pair keeps its 100 uA. In the extracted core at
+diode's 2.5 uA, so the pair keeps its current (98.6 uA at tt against
+98.7 uA before, from a scratch ``.op`` of the channel on the schematic). In the extracted core at
 the five corners M1 keeps 0.27 to 0.40 V of VDS and the cascode at least
 0.32 V, with 0.20 V and 0.27 V above VDSAT at ss_cold (a scratch ``.op``
 deck reading kit replicas at the core's node voltages).
