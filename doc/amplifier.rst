@@ -24,7 +24,7 @@ cascode (M51, M52, nfet_01v8_lvt 100/0.5). Their gate ``ncas`` is the drain
 of a diode M53 (W/L = 1/8) at 2.5 uA whose source is the tail, so the
 cascode bias follows the input common mode and M1 keeps 0.27 to 0.40 V of
 VDS at every corner. M54, a one-finger copy of M46, feeds the diode, and
-its current returns through the tail, which M3 carries at 102.5 uA (see the
+its current returns through the tail, for which M3 is sized at 102.5 uA (see the
 note on the gain of the OTA core). Each load has two parts in parallel:
 
 - a fixed part (M6, M7, 10 uA, L = 12 um) mirrored from the fixed-load diode
