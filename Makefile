@@ -81,18 +81,20 @@ $(FLOW_GDS): design/trim_sar.sv $(SEARCH) flow/config.mk flow/constraint.sdc flo
 # A missed row still leaves its plot data. A bench that left none stops its
 # gnuplot script.
 PLOTS_CORNERS := signoff sim signoff/tapvane.toml closed_loop --samples 0 -j 2 --out build/plots/corners
-PLOTS_TT := signoff sim signoff/tapvane.toml dm_loop cm_loop hd3 cm_shift channel --corner tt --samples 0 -j 2 --out build/plots/tt
+PLOTS_TT := signoff sim signoff/tapvane.toml dm_loop cm_loop hd3 channel --corner tt --samples 0 -j 2 --out build/plots/tt
+PLOTS_SWEEP := signoff sim signoff/tapvane.toml cm_shift --corner tt --at gain=10 --at plot_sweep=1 --samples 0 -j 1 --out build/plots/sweep
 PLOTS_GAINS := signoff sim signoff/tapvane.toml closed_loop --corner tt --at gain=5,10,20 --samples 0 -j 2 --out build/plots/gains
 
 plots: all
 	$(PLOTS_CORNERS) || echo "plots: rows missed, see the run"
 	$(PLOTS_TT) || echo "plots: rows missed, see the run"
+	$(PLOTS_SWEEP) || echo "plots: rows missed, see the run"
 	$(PLOTS_GAINS) || echo "plots: rows missed, see the run"
 	gnuplot -c scripts/plots/closed_loop.gp build/plots/corners doc/closed_loop.png
 	gnuplot -c scripts/plots/closed_loop_gains.gp build/plots/gains doc/closed_loop_gains.png
 	gnuplot -c scripts/plots/loop_gain.gp build/plots/tt doc/loop_gain.png
 	gnuplot -c scripts/plots/hd3.gp build/plots/tt doc/hd3_spectrum.png
-	gnuplot -c scripts/plots/cm_shift.gp build/plots/tt doc/cm_shift.png
+	gnuplot -c scripts/plots/cm_shift.gp build/plots/sweep doc/cm_shift.png
 	gnuplot -c scripts/plots/calibration.gp build/plots/tt doc/calibration.png
 
 trim_transfer: build/records/trim_transfer.dat

@@ -1,5 +1,7 @@
 * Tapvane output common-mode shift at 1 Vpp differential output
 .param gain=10
+.param plot_sweep=0
+.csparam plot_sweep={plot_sweep}
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -25,32 +27,106 @@ if (gain <> 5) & (gain <> 10) & (gain <> 20)
   echo "cm_shift: gain $&gain is not one of 5, 10 and 20"
   quit 1
 end
-dc Vsd -0.12 0.12 0.5m
-let vout = v(outp) - v(outn)
-let shift = (v(outp) + v(outn))/2 - 0.9
 
-* ngspice keeps the old value of a failed meas, so each crossing starts as a sentinel
-let at_high = -1
-let at_zero = -1
-let at_low = -1
-meas dc at_high when vout=0.5
-meas dc at_zero when vout=0
-meas dc at_low when vout=-0.5
-if (at_high = -1) | (at_zero = -1) | (at_low = -1)
-  echo "cm_shift: output did not reach +/-0.5 V"
+* CROSSINGS
+* A DC sweep of the loop falls back to gmin stepping at every point, so each
+* crossing is found by secant steps between separate operating points
+* instead. These vectors are made before the first analysis, so they live in
+* the const plot and keep their values across the operating points. The
+* output is held to 10 uV of each crossing, where the shift moves by about
+* 10 nV, and the source to the +/-0.12 V of the former sweep.
+let span = 0.12
+let tolerance = 10u
+let source = -0.05
+let outputs = vector(2)
+let index = 0
+while index < 2
+  alter vsd dc = source
+  op
+  let vout_here = v(outp) - v(outn)
+  set point = $curplot
+  setplot const
+  let outputs[index] = {$point}.vout_here
+  destroy $point
+  let source = source + 0.1
+  let index = index + 1
+end
+let chord = (outputs[1] - outputs[0])/0.1
+
+* A chord that cannot carry the output to 0.5 V within the span would leave
+* the steps dividing by next to nothing.
+if abs(chord)*span < 0.5
+  echo "cm_shift: output did not reach +/-0.5 V within +/-$&span V at the source"
   quit 1
 end
-meas dc shift_high find shift at=at_high
-meas dc shift_zero find shift at=at_zero
-meas dc shift_low find shift at=at_low
+
+* A secant slope is taken only while it keeps the chord's sign and a tenth
+* of its size, so a step near a rail cannot throw the source out of range.
+let slope = chord
+let last_source = 0.05
+let last_vout = outputs[1]
+let operating_points = 2
+let found = vector(3)
+let shifts = vector(3)
+let index = 0
+foreach target 0.5 0 -0.5
+  let source = last_source + ($target - last_vout)/slope
+  let error = 1
+  let steps = 0
+  while (abs(error) > tolerance) & (steps < 12) & (abs(source) <= span)
+    alter vsd dc = source
+    op
+    let vout_here = v(outp) - v(outn)
+    let shift_here = (v(outp) + v(outn))/2 - 0.9
+    set point = $curplot
+    setplot const
+    let vout = {$point}.vout_here
+    let found[index] = source
+    let shifts[index] = {$point}.shift_here
+    destroy $point
+    let error = vout - $target
+    if abs(source - last_source) > 1u
+      let secant = (vout - last_vout)/(source - last_source)
+      if secant/chord > 0.1
+        let slope = secant
+      end
+    end
+    let last_source = source
+    let last_vout = vout
+    let source = source - error/slope
+    let steps = steps + 1
+    let operating_points = operating_points + 1
+  end
+  if abs(error) > tolerance
+    echo "cm_shift: output did not reach $target V within +/-$&span V at the source"
+    quit 1
+  end
+  let index = index + 1
+end
+
+let at_high = found[0]
+let at_zero = found[1]
+let at_low = found[2]
+let shift_high = shifts[0]
+let shift_zero = shifts[1]
+let shift_low = shifts[2]
+print at_high at_zero at_low shift_high shift_zero shift_low
 let worst = max(abs(shift_high), max(abs(shift_zero), abs(shift_low)))*1000
 let setpoint = shift_zero*1000
 echo "shift_mv = $&worst"
 echo "setpoint_mv = $&setpoint"
+echo "operating_points = $&operating_points"
 
 * PLOT DATA
-set wr_singlescale
-set wr_vecnames
-wrdata cm_shift.dat vout shift
+* Only the datasheet plot asks for the sweep (--at plot_sweep=1), because it
+* takes minutes at gmin stepping.
+if plot_sweep > 0
+  dc Vsd -0.12 0.12 1m
+  let vout = v(outp) - v(outn)
+  let shift = (v(outp) + v(outn))/2 - 0.9
+  set wr_singlescale
+  set wr_vecnames
+  wrdata cm_shift.dat vout shift
+end
 .endc
 .end

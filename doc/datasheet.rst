@@ -238,7 +238,8 @@ writes into its own run folder.
 ::
 
     signoff sim signoff/tapvane.toml closed_loop --samples 0 -j 2 --out build/plots/corners
-    signoff sim signoff/tapvane.toml dm_loop cm_loop hd3 cm_shift channel --corner tt --samples 0 -j 2 --out build/plots/tt
+    signoff sim signoff/tapvane.toml dm_loop cm_loop hd3 channel --corner tt --samples 0 -j 2 --out build/plots/tt
+    signoff sim signoff/tapvane.toml cm_shift --corner tt --at gain=10 --at plot_sweep=1 --samples 0 -j 1 --out build/plots/sweep
     signoff sim signoff/tapvane.toml closed_loop --corner tt --at gain=5,10,20 --samples 0 -j 2 --out build/plots/gains
 
 Every figure comes from the extracted core with the other blocks on their
@@ -267,8 +268,10 @@ schematics.
 .. figure:: cm_shift.png
 
    Output common mode against the differential output at tt, from a DC sweep
-   of the source (``cm_shift`` in the ``build/plots/tt`` run). The dashed
-   lines mark the 1 Vpp points where the row is judged.
+   of the source in 1 mV steps (``cm_shift`` in the ``build/plots/sweep``
+   run). The bench sweeps only when ``plot_sweep`` is set, and its figures
+   come from operating points at the crossings. The dashed lines mark the
+   1 Vpp points where the row is judged.
 
 Real-number model
 -----------------

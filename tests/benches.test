@@ -555,6 +555,47 @@ test cm-shift-dead-ota {outputs held at vcm fail the deck} -body {
     list $status [figure $log shift_mv] [regexp {did not reach} $log]
 } -result {1 {} 1}
 
+# An OTA of gain 20 whose drive saturates as tanh bends the transfer from the
+# source, so the crossings take several secant steps. The output common mode
+# still depends on vd alone, so the known answers hold. Secant steps take 13
+# operating points here, and the first chord alone 17. A drive that saturates
+# at vd = 0.4 V never reaches the 1 Vpp points.
+proc cm_shift_curved {limit replacements} {
+    set amplifier [case_text amplifier_ideal.spice [concat [list rout=200 rout=1m a0=1000 a0=20 \
+        "gdrive vss internal inp inn 1m" "bdrive vss internal i = 1m*$limit*tanh(v(inp, inn)/$limit)"] \
+        $replacements]]
+    run_bench benches/cm_shift.sp $amplifier
+}
+
+proc cm_shift_curved_check {shift linear} {
+    set replacements [list shift=0 shift=$shift linear=0 linear=$linear square=0 square=0.04]
+    lassign [figures [cm_shift_curved 40m $replacements] {shift_mv setpoint_mv operating_points}] \
+        worst setpoint points
+    set ends {}
+    foreach sign {1 0 -1} {
+        lappend ends [expr {abs($shift + $sign*0.5*$linear + abs($sign)*0.01)*1e3}]
+    }
+    list [near $worst [tcl::mathfunc::max {*}$ends] 5e-3] [near $setpoint [expr {$shift*1e3}] 5e-3] \
+        [expr {$points <= 14}]
+}
+
+test cm-shift-curved {a bent transfer still gives the shift at both ends} -body {
+    cm_shift_curved_check 0 0.01
+} -result {1 1 1}
+
+test cm-shift-curved-low-end {a bent transfer still gives the larger shift at the negative end} -body {
+    cm_shift_curved_check 0 -0.01
+} -result {1 1 1}
+
+test cm-shift-curved-setpoint {a bent transfer keeps the shift at zero output} -body {
+    cm_shift_curved_check -20e-3 0
+} -result {1 1 1}
+
+test cm-shift-saturated {an output that saturates below 0.5 V fails the deck} -body {
+    lassign [cm_shift_curved 20m {}] status log
+    list $status [figure $log shift_mv] [regexp {did not reach 0.5 V} $log]
+} -result {1 {} 1}
+
 # SUPPLY
 # The bias stand-in draws the 10 uA reference from vdd as well.
 test supply-known {a fixed draw and an output offset read back} -body {
@@ -653,6 +694,8 @@ set slips {
     closed-loop-error-db {"20*log10(low_pins/gain)" "20*log10(gain/low_pins)"} {closed_loop_check {} nominal 5 rf 5e3}
     amplifier-pin-g0 {"gain > 15 ? vdd : 0" "gain > 25 ? vdd : 0"} {closed_loop_check {} nominal 20 rf 20e3}
     cm-shift-low-end {"abs(shift_low)" "abs(shift_high)"} {cm_shift_check 0 -0.01 0.04}
+    cm-shift-tolerance {"let tolerance = 10u" "let tolerance = 10m"} {cm_shift_curved_check 0 0.01}
+    cm-shift-secant {"let slope = secant" "let slope = chord"} {cm_shift_curved_check 0 0.01}
     startup-first-crossing {"fall=last" "fall=1"} startup_pulses_check
     supply-window {"from=6u to=10u" "from=6.3u to=10u"} supply_clocked_check
     channel-sentinel {"let after = unmeasured" "let after = 0"} channel_offset_unmeasured

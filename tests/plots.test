@@ -58,7 +58,7 @@ proc made_up_run {} {
         set vout [expr {$step*0.0047}]
         lappend sweep [list [expr {$step*0.0005}] $vout [expr {-1e-3 - 1e-3*$vout**2}]]
     }
-    write_data $run cm_shift tt "v-sweep vout shift" $sweep
+    write_data $run cm_shift tt_gain_10.0_plot_sweep_1.0 "v-sweep vout shift" $sweep
     set wave {}
     for {set step 0} {$step < 2805} {incr step} {
         set time [expr {$step*1e-8}]

@@ -1,6 +1,6 @@
 # Usage: gnuplot -c scripts/plots/cm_shift.gp RUN OUT.png
 load "scripts/plots/style.gp"
-sweep = sprintf("%s/spec/cm_shift/tt/cm_shift.dat", ARG1)
+sweep = sprintf("%s/spec/cm_shift/tt_gain_10.0_plot_sweep_1.0/cm_shift.dat", ARG1)
 call "scripts/plots/require.gp" sweep 100 3
 
 set output ARG2
