@@ -12,7 +12,9 @@
 
 * TIMELINE
 * Reset is released at 3 us and done rises at 17.5 us. The tone starts after
-* the code has been read, and its second period is correlated.
+* the code has been read, and its first whole period after 0.5 us of
+* settling is correlated, which is about 13 time constants of the closed
+* loop at a gain of 20.
 .param ttone=20u
 .csparam tsearch_start=5.1u
 .csparam twait_start=9.6u
@@ -21,9 +23,9 @@
 .csparam tafter_start=18.8u
 .csparam tafter_stop=19.8u
 .csparam tcode=19.5u
-.csparam tcorrelate_start=24u
-.csparam tcorrelate_stop=28u
-.csparam tstop=28.05u
+.csparam tcorrelate_start=20.5u
+.csparam tcorrelate_stop=24.5u
+.csparam tstop=24.55u
 
 .include $ROOT/benches/channel_setup.inc
 
@@ -48,7 +50,9 @@ bpins pins 0 v = (v(inp) - v(inn)) * sin(6.283185307 * {ftone} * (time - {ttone}
 .control
 set num_threads=1
 save difference product pins done d0 d1 d2 d3 d4 d5 en gain0 gain1
-tran 2n $&tstop 0 10n
+* The clock edges set the step through most of the run, so a limit of 20 ns
+* leaves every figure within 1e-4 mV of what 10 ns gave.
+tran 2n $&tstop 0 20n
 
 * WINDOWS
 * meas clips a window that runs past the end of the run, or returns 0 for

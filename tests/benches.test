@@ -80,7 +80,7 @@ test channel-no-clock {a clock that never reaches the logic fails the deck} -bod
 } -result {1 {} 1}
 
 test channel-short-run {a run that ends before the tone fails the deck} -body {
-    lassign [run_bench benches/channel.sp $channel {"tstop=28.05u" "tstop=19.7u"}] status log
+    lassign [run_bench benches/channel.sp $channel {"tstop=24.55u" "tstop=19.7u"}] status log
     list $status [figure $log vos_after_mv] [regexp {runs past the end} $log]
 } -result {1 {} 1}
 

@@ -6,7 +6,7 @@ call "scripts/plots/require.gp" wave 1000 4
 
 set output ARG2
 set multiplot layout 2,1 title "Start-up and calibration, +5.1 mV planted, tt"
-set xrange [0:28]
+set xrange [0:25]
 set lmargin 10
 set rmargin 8
 unset key
