@@ -596,6 +596,45 @@ test cm-shift-saturated {an output that saturates below 0.5 V fails the deck} -b
     list $status [figure $log shift_mv] [regexp {did not reach 0.5 V} $log]
 } -result {1 {} 1}
 
+# COMPARATOR
+# The ramp is -6 mV + 0.1 mV (t - 9.21 us) and is decided at the falling
+# edges, k + 0.5 us. An offset o first gives a high q at the least k with
+# 0.1 (k - 8.71) > o + 6, and the deck reports the input there less 0.05 mV:
+# k = 82 and 1.279 mV for o = 1.234 mV, k = 44 and -2.521 mV for -2.5 mV.
+# The stand-in's q crosses mid-supply about 0.36 ns after the clock does:
+# 0.5 ns ln 2 in its RC and 0.01 ns in the switches' hysteresis. An offset
+# beyond the ramp's ends must also pass the 5 mV decisions before 9 us, so
+# it is applied from 9 us.
+proc comparator_check {offset} {
+    set standins [case_text comparator_ideal.spice [list offset=0 offset=${offset}m]]
+    figures [run_bench benches/comparator.sp $standins] {offset_mv delay_ns}
+}
+
+proc comparator_late {offset} {
+    set standins [case_text comparator_ideal.spice [list offset=0 offset=${offset}m from=0 from=9u]]
+    run_bench benches/comparator.sp $standins
+}
+
+test comparator-positive {a positive offset reads back on the ramp's grid} -body {
+    lassign [comparator_check 1.234] offset delay
+    list [near $offset 1.279 1e-6] [near $delay 0.36 0.03]
+} -result {1 1}
+
+test comparator-negative {a negative offset reads back with its sign} -body {
+    lassign [comparator_check -2.5] offset delay
+    list [near $offset -2.521 1e-6] [near $delay 0.36 0.03]
+} -result {1 1}
+
+test comparator-above-ramp {an offset above the ramp fails the deck} -body {
+    lassign [comparator_late 7] status log
+    list $status [figure $log offset_mv] [regexp {never rose} $log]
+} -result {1 {} 1}
+
+test comparator-below-ramp {an offset below the ramp fails the deck} -body {
+    lassign [comparator_late -7] status log
+    list $status [figure $log offset_mv] [regexp {below -6 mV} $log]
+} -result {1 {} 1}
+
 # SUPPLY
 # The bias stand-in draws the 10 uA reference from vdd as well.
 test supply-known {a fixed draw and an output offset read back} -body {
