@@ -60,17 +60,19 @@ if abs(chord)*span < 0.5
   quit 1
 end
 
-* A secant slope is taken only while it keeps the chord's sign and a tenth
-* of its size, so a step near a rail cannot throw the source out of range.
-let slope = chord
-let last_source = 0.05
-let last_vout = outputs[1]
+* Each crossing starts from the chord, and its own later steps take the
+* secant through its last two points while that keeps the chord's sign and a
+* tenth of its size, so a step near a rail cannot throw the source out of
+* range.
 let operating_points = 2
+let last_source = 0
+let last_vout = 0
 let found = vector(3)
 let shifts = vector(3)
 let index = 0
 foreach target 0.5 0 -0.5
-  let source = last_source + ($target - last_vout)/slope
+  let slope = chord
+  let source = -0.05 + ($target - outputs[0])/chord
   let error = 1
   let steps = 0
   while (abs(error) > tolerance) & (steps < 12) & (abs(source) <= span)
@@ -85,7 +87,7 @@ foreach target 0.5 0 -0.5
     let shifts[index] = {$point}.shift_here
     destroy $point
     let error = vout - $target
-    if abs(source - last_source) > 1u
+    if (steps > 0) & (abs(source - last_source) > 1u)
       let secant = (vout - last_vout)/(source - last_source)
       if secant/chord > 0.1
         let slope = secant

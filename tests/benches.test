@@ -557,8 +557,8 @@ test cm-shift-dead-ota {outputs held at vcm fail the deck} -body {
 
 # An OTA of gain 20 whose drive saturates as tanh bends the transfer from the
 # source, so the crossings take several secant steps. The output common mode
-# still depends on vd alone, so the known answers hold. Secant steps take 13
-# operating points here, and the first chord alone 17. A drive that saturates
+# still depends on vd alone, so the known answers hold. Secant steps take 11
+# operating points here, and the first chord alone 15. A drive that saturates
 # at vd = 0.4 V never reaches the 1 Vpp points.
 proc cm_shift_curved {limit replacements} {
     set amplifier [case_text amplifier_ideal.spice [concat [list rout=200 rout=1m a0=1000 a0=20 \
@@ -576,7 +576,7 @@ proc cm_shift_curved_check {shift linear} {
         lappend ends [expr {abs($shift + $sign*0.5*$linear + abs($sign)*0.01)*1e3}]
     }
     list [near $worst [tcl::mathfunc::max {*}$ends] 5e-3] [near $setpoint [expr {$shift*1e3}] 5e-3] \
-        [expr {$points <= 14}]
+        [expr {$points <= 12}]
 }
 
 test cm-shift-curved {a bent transfer still gives the shift at both ends} -body {
