@@ -82,19 +82,19 @@ foreach target 0.5 0 -0.5
     let shift_here = (v(outp) + v(outn))/2 - 0.9
     set point = $curplot
     setplot const
-    let vout = {$point}.vout_here
+    let reached = {$point}.vout_here
     let found[index] = source
     let shifts[index] = {$point}.shift_here
     destroy $point
-    let error = vout - $target
+    let error = reached - $target
     if (steps > 0) & (abs(source - last_source) > 1u)
-      let secant = (vout - last_vout)/(source - last_source)
+      let secant = (reached - last_vout)/(source - last_source)
       if secant/chord > 0.1
         let slope = secant
       end
     end
     let last_source = source
-    let last_vout = vout
+    let last_vout = reached
     let source = source - error/slope
     let steps = steps + 1
     let operating_points = operating_points + 1

@@ -555,6 +555,35 @@ test cm-shift-dead-ota {outputs held at vcm fail the deck} -body {
     list $status [figure $log shift_mv] [regexp {did not reach} $log]
 } -result {1 {} 1}
 
+# The plot sweep writes v-sweep, vout and shift for 241 points, and every
+# row must follow the stand-in's square law to within the sweep's Newton
+# tolerance, which leaves up to 4 uV.
+proc cm_shift_sweep_check {} {
+    set amplifier [case_text amplifier_ideal.spice {rout=200 rout=1m square=0 square=0.04}]
+    lassign [run_bench benches/cm_shift.sp $amplifier {".param plot_sweep=0" ".param plot_sweep=1"}] status log
+    set data [file join $::scratch cm_shift$::deck_count cm_shift.dat]
+    if {$status || ![file exists $data]} {
+        return [list $status no-data]
+    }
+    set lines [split [string trim [read_text $data]] "\n"]
+    set worst 0
+    foreach line [lrange $lines 1 end] {
+        lassign $line sweep vout shift
+        set worst [expr {max($worst, abs($shift - 0.04*$vout**2))}]
+    }
+    list $status [join [lindex $lines 0]] [llength $lines] [expr {$worst < 1e-5}]
+}
+
+test cm-shift-plot-sweep {the plot sweep writes every point on the known law} -body {
+    cm_shift_sweep_check
+} -result {0 {v-sweep vout shift} 242 1}
+
+test cm-shift-no-sweep {the judged run writes no plot data} -body {
+    set amplifier [case_text amplifier_ideal.spice {rout=200 rout=1m}]
+    lassign [run_bench benches/cm_shift.sp $amplifier] status log
+    list $status [file exists [file join $::scratch cm_shift$::deck_count cm_shift.dat]]
+} -result {0 0}
+
 # An OTA of gain 20 whose drive saturates as tanh bends the transfer from the
 # source, so the crossings take several secant steps. The output common mode
 # still depends on vd alone, so the known answers hold. Secant steps take 11

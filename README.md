@@ -214,3 +214,8 @@ decks of a `signoff sim` run. `make crossings` took about 9 min of wall time
 on 5 cores and `make records` and `make plots` about 4 min each on 2, run
 side by side. `make mismatch` took about 42 min on 7 cores when it was last
 run, before the gain steps.
+
+Those times predate the faster `cm_shift`, channel and `comparator` benches
+(engineering note "Bench run time"). Their runs in CI fell from about 97 to
+about 17 CPU minutes, and the channel transient now ends at 24.55 us.
+`.ci/run` has not been timed since.
