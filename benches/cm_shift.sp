@@ -34,7 +34,7 @@ end
 * instead. These vectors are made before the first analysis, so they live in
 * the const plot and keep their values across the operating points. The
 * output is held to 10 uV of each crossing, where the shift moves by about
-* 10 nV, and the source to the +/-0.12 V of the former sweep.
+* 10 nV, and the source is kept within +/-0.12 V.
 let span = 0.12
 let tolerance = 10u
 let source = -0.05
