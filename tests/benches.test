@@ -80,7 +80,7 @@ test channel-no-clock {a clock that never reaches the logic fails the deck} -bod
 } -result {1 {} 1}
 
 test channel-short-run {a run that ends before the tone fails the deck} -body {
-    lassign [run_bench benches/channel.sp $channel {"tstop=28.05u" "tstop=19.7u"}] status log
+    lassign [run_bench benches/channel.sp $channel {"tstop=24.55u" "tstop=19.7u"}] status log
     list $status [figure $log vos_after_mv] [regexp {runs past the end} $log]
 } -result {1 {} 1}
 
@@ -555,6 +555,115 @@ test cm-shift-dead-ota {outputs held at vcm fail the deck} -body {
     list $status [figure $log shift_mv] [regexp {did not reach} $log]
 } -result {1 {} 1}
 
+# The plot sweep writes v-sweep, vout and shift for 241 points, and every
+# row must follow the stand-in's square law to within the sweep's Newton
+# tolerance, which leaves up to 4 uV.
+proc cm_shift_sweep_check {} {
+    set amplifier [case_text amplifier_ideal.spice {rout=200 rout=1m square=0 square=0.04}]
+    lassign [run_bench benches/cm_shift.sp $amplifier {".param plot_sweep=0" ".param plot_sweep=1"}] status log
+    set data [file join $::scratch cm_shift$::deck_count cm_shift.dat]
+    if {$status || ![file exists $data]} {
+        return [list $status no-data]
+    }
+    set lines [split [string trim [read_text $data]] "\n"]
+    set worst 0
+    foreach line [lrange $lines 1 end] {
+        lassign $line sweep vout shift
+        set worst [expr {max($worst, abs($shift - 0.04*$vout**2))}]
+    }
+    list $status [join [lindex $lines 0]] [llength $lines] [expr {$worst < 1e-5}]
+}
+
+test cm-shift-plot-sweep {the plot sweep writes every point on the known law} -body {
+    cm_shift_sweep_check
+} -result {0 {v-sweep vout shift} 242 1}
+
+test cm-shift-no-sweep {the judged run writes no plot data} -body {
+    set amplifier [case_text amplifier_ideal.spice {rout=200 rout=1m}]
+    lassign [run_bench benches/cm_shift.sp $amplifier] status log
+    list $status [file exists [file join $::scratch cm_shift$::deck_count cm_shift.dat]]
+} -result {0 0}
+
+# An OTA of gain 20 whose drive saturates as tanh bends the transfer from the
+# source, so the crossings take several secant steps. The output common mode
+# still depends on vd alone, so the known answers hold. Secant steps take 11
+# operating points here, and the first chord alone 15. A drive that saturates
+# at vd = 0.4 V never reaches the 1 Vpp points.
+proc cm_shift_curved {limit replacements} {
+    set amplifier [case_text amplifier_ideal.spice [concat [list rout=200 rout=1m a0=1000 a0=20 \
+        "gdrive vss internal inp inn 1m" "bdrive vss internal i = 1m*$limit*tanh(v(inp, inn)/$limit)"] \
+        $replacements]]
+    run_bench benches/cm_shift.sp $amplifier
+}
+
+proc cm_shift_curved_check {shift linear} {
+    set replacements [list shift=0 shift=$shift linear=0 linear=$linear square=0 square=0.04]
+    lassign [figures [cm_shift_curved 40m $replacements] {shift_mv setpoint_mv operating_points}] \
+        worst setpoint points
+    set ends {}
+    foreach sign {1 0 -1} {
+        lappend ends [expr {abs($shift + $sign*0.5*$linear + abs($sign)*0.01)*1e3}]
+    }
+    list [near $worst [tcl::mathfunc::max {*}$ends] 5e-3] [near $setpoint [expr {$shift*1e3}] 5e-3] \
+        [expr {$points <= 12}]
+}
+
+test cm-shift-curved {a bent transfer still gives the shift at both ends} -body {
+    cm_shift_curved_check 0 0.01
+} -result {1 1 1}
+
+test cm-shift-curved-low-end {a bent transfer still gives the larger shift at the negative end} -body {
+    cm_shift_curved_check 0 -0.01
+} -result {1 1 1}
+
+test cm-shift-curved-setpoint {a bent transfer keeps the shift at zero output} -body {
+    cm_shift_curved_check -20e-3 0
+} -result {1 1 1}
+
+test cm-shift-saturated {an output that saturates below 0.5 V fails the deck} -body {
+    lassign [cm_shift_curved 20m {}] status log
+    list $status [figure $log shift_mv] [regexp {did not reach 0.5 V} $log]
+} -result {1 {} 1}
+
+# COMPARATOR
+# The ramp is -6 mV + 0.1 mV (t - 9.21 us) and is decided at the falling
+# edges, k + 0.5 us. An offset o first gives a high q at the least k with
+# 0.1 (k - 8.71) > o + 6, and the deck reports the input there less 0.05 mV:
+# k = 82 and 1.279 mV for o = 1.234 mV, k = 44 and -2.521 mV for -2.5 mV.
+# The stand-in's q crosses mid-supply about 0.36 ns after the clock does:
+# 0.5 ns ln 2 in its RC and 0.01 ns in the switches' hysteresis. An offset
+# beyond the ramp's ends must also pass the 5 mV decisions before 9 us, so
+# it is applied from 9 us.
+proc comparator_check {offset} {
+    set standins [case_text comparator_ideal.spice [list offset=0 offset=${offset}m]]
+    figures [run_bench benches/comparator.sp $standins] {offset_mv delay_ns}
+}
+
+proc comparator_late {offset} {
+    set standins [case_text comparator_ideal.spice [list offset=0 offset=${offset}m from=0 from=9u]]
+    run_bench benches/comparator.sp $standins
+}
+
+test comparator-positive {a positive offset reads back on the ramp's grid} -body {
+    lassign [comparator_check 1.234] offset delay
+    list [near $offset 1.279 1e-6] [near $delay 0.36 0.03]
+} -result {1 1}
+
+test comparator-negative {a negative offset reads back with its sign} -body {
+    lassign [comparator_check -2.5] offset delay
+    list [near $offset -2.521 1e-6] [near $delay 0.36 0.03]
+} -result {1 1}
+
+test comparator-above-ramp {an offset above the ramp fails the deck} -body {
+    lassign [comparator_late 7] status log
+    list $status [figure $log offset_mv] [regexp {never rose} $log]
+} -result {1 {} 1}
+
+test comparator-below-ramp {an offset below the ramp fails the deck} -body {
+    lassign [comparator_late -7] status log
+    list $status [figure $log offset_mv] [regexp {below -6 mV} $log]
+} -result {1 {} 1}
+
 # SUPPLY
 # The bias stand-in draws the 10 uA reference from vdd as well.
 test supply-known {a fixed draw and an output offset read back} -body {
@@ -653,6 +762,8 @@ set slips {
     closed-loop-error-db {"20*log10(low_pins/gain)" "20*log10(gain/low_pins)"} {closed_loop_check {} nominal 5 rf 5e3}
     amplifier-pin-g0 {"gain > 15 ? vdd : 0" "gain > 25 ? vdd : 0"} {closed_loop_check {} nominal 20 rf 20e3}
     cm-shift-low-end {"abs(shift_low)" "abs(shift_high)"} {cm_shift_check 0 -0.01 0.04}
+    cm-shift-tolerance {"let tolerance = 10u" "let tolerance = 10m"} {cm_shift_curved_check 0 0.01}
+    cm-shift-secant {"let slope = secant" "let slope = chord"} {cm_shift_curved_check 0 0.01}
     startup-first-crossing {"fall=last" "fall=1"} startup_pulses_check
     supply-window {"from=6u to=10u" "from=6.3u to=10u"} supply_clocked_check
     channel-sentinel {"let after = unmeasured" "let after = 0"} channel_offset_unmeasured
