@@ -4,7 +4,7 @@ Tapvane channel datasheet
 Tapvane is one channel of the fully differential baseband amplifier that
 follows the mixer in the I and Q paths of a direct-conversion receiver on
 SKY130. A two-stage Miller OTA (``ota_core``) with a continuous-time two-pair
-CMFB is closed by res_high_po resistors, one Rin unit and a string of Rf units
+CMFB is closed by res_high_po resistors, Rin a 2 by 2 array of the unit and a string of Rf units
 with switched taps, for gains of 5, 10 and 20 (14, 20 and 26 dB) and at least
 3 MHz of bandwidth. A 6-bit current DAC injects a
 trim current into the summing nodes. At start-up a successive-approximation
@@ -81,7 +81,14 @@ Bias reference ``iref``          10 uA
 Clock                            1 MHz, 50 % duty
 Source                           50 Ohm per side, split evenly about ``vcm``
 Load                             1 pF and 10 kOhm per side, to ``vcm``
+Pair's supply source             1 Ohm in series, no decoupling
+Pair's ``vcm`` source            1 kOhm in series, no decoupling
+Pair's ``iref`` source           10 uA with 1 MOhm in parallel
 ================================ ======================================
+
+The last three rows are the shared sources of the I/Q pair, against which
+its crosstalk is held (I at 1 Vpp and 1 MHz at 26 dB, Q's input at rest,
+the clock running).
 
 Sign-off uses the five corners below, with the passives moving with the
 transistors.

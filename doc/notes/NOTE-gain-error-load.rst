@@ -24,5 +24,6 @@ about VSG13 - VSG11.
 Fix
 ---
 
-A0 is raised in ``ota_core`` (the note on the core's gain gives the
-change and its runs). No gain-independent term is left to remove.
+A0 is raised in ``ota_core`` by cascoding the input pair (the note Gain of
+the OTA core at ff_hot gives the change and its runs). No gain-independent
+term is left to remove.

@@ -44,6 +44,9 @@ of the channel is simulated on its extraction.
 | `amplifier` | `design/tapvane.spice` | `ota_core`, `feedback`, the gain decode in the kit's cells and the amplifier's wire loads, shared by the channel and every loop bench |
 | `tapvane` | `design/tapvane.spice` | The channel, hand-written SPICE joining the leaves and the kit's buffers |
 | `trim_sar` | `design/trim_sar.sv` | Trim search and gain register, with `design/trim_sar_cosim.sv` as its d_cosim wrapper, through OpenROAD by `flow/flow.tcl` |
+| `iref_split` | `design/iref_split.sch` | One 10 uA reference mirrored into one for each channel of the pair |
+| `tapvane_iq` | `design/tapvane_iq.spice` | The I/Q pair, hand-written SPICE: two channels on `iref_split`, sharing the supply, `vcm`, clock, reset and gain pins |
+| `trim_sar_iq` | `design/trim_sar_iq.sv` | The pair's two searches side by side with one gain register, `done` when both are done, with `design/trim_sar_iq_cosim.sv` as its d_cosim wrapper |
 | `tapvane_rnm` | `design/tapvane_rnm.sv` | Real-number model of the channel for Icarus, fitted by `model/fit.tcl`, with each corner's parameters in `model/tapvane_rnm_CORNER.svh` |
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The design notes in
