@@ -17,6 +17,7 @@ namespace eval datasheet {
         "Trim and calibration"
         "Real-number model"
         "Trim logic"
+        "I/Q pair"
     }
     variable benches {
         closed_loop  {"Amplifier" core}
@@ -42,6 +43,10 @@ namespace eval datasheet {
         model        {"Real-number model" model}
         logic        {"Trim logic" Icarus}
         flow         {"Trim logic" OpenROAD}
+        iq_split     {"I/Q pair" core}
+        iq_match     {"I/Q pair" core}
+        iq_channel   {"I/Q pair" core}
+        iq_crosstalk {"I/Q pair" core}
     }
 }
 

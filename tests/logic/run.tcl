@@ -35,13 +35,16 @@ proc figure {output name} {
 }
 
 # BUILD
-set sources {design/trim_search.sv design/trim_gain.sv design/trim_sar.sv}
+# The pair's images leave trim_sar out: an extra top module would be the
+# first root that d_cosim loads.
+set search {design/trim_search.sv design/trim_gain.sv}
+set sources [list {*}$search design/trim_sar.sv]
 set builds [list \
     $build/trim_sar.vvp          [list design/trim_sar_cosim.sv {*}$sources] \
     $build/trim_sar_tb.vvp       [list tests/logic/trim_sar_tb.sv {*}$sources] \
     $build/trim_sar_reset_tb.vvp [list tests/logic/trim_sar_reset_tb.sv {*}$sources] \
-    $build/trim_sar_iq.vvp       [list design/trim_sar_iq_cosim.sv design/trim_sar_iq.sv {*}$sources] \
-    $build/trim_sar_iq_tb.vvp    [list tests/logic/trim_sar_iq_tb.sv design/trim_sar_iq.sv {*}$sources]]
+    $build/trim_sar_iq.vvp       [list design/trim_sar_iq_cosim.sv design/trim_sar_iq.sv {*}$search] \
+    $build/trim_sar_iq_tb.vvp    [list tests/logic/trim_sar_iq_tb.sv design/trim_sar_iq.sv {*}$search]]
 # Each image is written beside its place and then moved in, so a channel run
 # that is loading the product image never finds it missing.
 foreach {target files} $builds {
@@ -58,6 +61,18 @@ foreach {target files} $builds {
 if {$failures > 0} {
     puts "logic tests: build failed"
     exit 1
+}
+
+# ONE ROOT IN EACH D_COSIM IMAGE
+foreach {image top} [list $build/trim_sar.vvp trim_sar_cosim $build/trim_sar_iq.vvp trim_sar_iq_cosim] {
+    set handle [open $image]
+    set text [read $handle]
+    close $handle
+    set roots [regexp -all -inline -line {\.scope module, "(\w+)" "\w+" \d+ \d+;$} $text]
+    set names [lmap {line name} $roots {set name}]
+    if {$names ne [list $top]} {
+        fail "[file tail $image] has the roots {$names}, not $top alone"
+    }
 }
 
 # SELF-CHECKING TESTBENCH
