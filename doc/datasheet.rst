@@ -195,21 +195,26 @@ schematic, at the five corners unless a row names the seeds.
 ==============================================  ===========  =============  =============  ===========
 Row                                             Limit        Gain of 5      Gain of 10     Gain of 20
 ==============================================  ===========  =============  =============  ===========
-Closed-loop bandwidth from the source, worst    >= 3 MHz     9.62 (ss_hot)  9.40 (ss_hot)  4.23 (ss_hot)
-DM phase margin, worst                          >= 55 deg    63.0 (ff_cold) 62.3 (ff_cold) 73.4 (ff_cold)
-CM phase margin, worst                          >= 45 deg    70.6 (ff_cold) 59.0 (ff_cold) 58.1 (ff_cold)
-HD3 at 1 Vpp and 1 MHz, worst                   <= -50 dBc   -66.5          -65.9          -63.0
-CM shift at 1 Vpp, worst                        <= 15 mV     3.47           3.43           3.41
-Gain from the pins against nominal, worst       +/-0.1 dB    -0.039         -0.052         -0.082
-Offset after trim, code found at 10, 12 seeds   <= 1 mV      0.210                         0.162
-Offset after a whole calibration, worst         <= 1 mV                     0.249          0.251
+Closed-loop bandwidth from the source, worst    >= 3 MHz     9.77 (ss_hot)  9.42 (ss_hot)  4.21 (ss_hot)
+DM phase margin, worst                          >= 55 deg    61.3 (ff_cold) 60.5 (ff_cold) 71.7 (ff_cold)
+CM phase margin, worst                          >= 45 deg    68.8 (ff_cold) 55.7 (ff_cold) 55.0 (ff_cold)
+HD3 at 1 Vpp and 1 MHz, worst                   <= -50 dBc   -72.1          -71.1          -68.5
+CM shift at 1 Vpp, worst                        <= 15 mV     6.34           6.29           6.26
+Gain from the pins against nominal, worst       +/-0.1 dB    -0.014         -0.018         -0.029
+Gain from the pins, 12 seeds, worst             +/-0.1 dB    -0.019         -0.021         -0.023
+Offset after trim, code found at 10, 12 seeds   <= 1 mV      0.367                         0.341
+Offset after a whole calibration, worst         <= 1 mV      0.249          0.250          0.251
 ==============================================  ===========  =============  =============  ===========
 
-The step from 5 to 10 is 6.005 to 6.017 dB and from 10 to 20 is 5.988 to
-6.003 dB over 12 seeds at tt (``gain_steps``, limit 5.97 to 6.07 dB). After
+The step from 5 to 10 is 6.013 to 6.030 dB and from 10 to 20 is 6.008 to
+6.027 dB over 12 seeds at tt (``gain_steps``, limit 5.97 to 6.07 dB). After
 a gain change the output, common mode included, is within 1 % of its final
-value within 0.164 us at worst (ss_hot, ``gain_change``, limit 1 us), for
-changes from 20 to 10, 10 to 5 and 5 to 20.
+value within 0.160 us at worst (ss_hot, ``gain_change``, limit 1 us). The
+bench times the first switch-in of the 14 dB capacitors from 10 to 5 with
+their switched plates preset to ``vss``, then changes from 5 to 20, 20 to
+10, 10 to 20 and 20 to 5. While a capacitor is out, a keeper holds its
+switched plate at a replica of stage 1's output level, so the first
+switch-in after start-up is no slower than a later one.
 
 .. figure:: closed_loop_gains.png
 
@@ -234,7 +239,7 @@ Area
 ----
 
 Only ``ota_core`` is drawn so far. Its own run, ``signoff run
-signoff/ota_core.toml``, ends SIGNOFF PASS with an area of 47,826 um2. The
+signoff/ota_core.toml``, ends SIGNOFF PASS with an area of 55,163 um2. The
 other leaves have no layout yet, so the area of the channel is not known.
 
 .. image:: ota_core_layout.png
@@ -408,11 +413,11 @@ only once in an instance, so a planted offset goes in through ``inp`` and
 Corner    File                         Macro                   Step (mV) Gain, DC    Bandwidth
                                                                          from source (MHz)
 ========= ============================ ======================= ========= =========== ==========
-tt        ``tapvane_rnm_tt.svh``       ``TAPVANE_RNM_TT``      0.565     9.532       11.59
-ss_cold   ``tapvane_rnm_ss_cold.svh``  ``TAPVANE_RNM_SS_COLD`` 0.564     9.608       11.53
-ss_hot    ``tapvane_rnm_ss_hot.svh``   ``TAPVANE_RNM_SS_HOT``  0.556     9.595       9.07
-ff_cold   ``tapvane_rnm_ff_cold.svh``  ``TAPVANE_RNM_FF_COLD`` 0.575     9.449       14.79
-ff_hot    ``tapvane_rnm_ff_hot.svh``   ``TAPVANE_RNM_FF_HOT``  0.573     9.456       11.51
+tt        ``tapvane_rnm_tt.svh``       ``TAPVANE_RNM_TT``      0.565     9.565       11.59
+ss_cold   ``tapvane_rnm_ss_cold.svh``  ``TAPVANE_RNM_SS_COLD`` 0.564     9.640       11.51
+ss_hot    ``tapvane_rnm_ss_hot.svh``   ``TAPVANE_RNM_SS_HOT``  0.556     9.627       9.10
+ff_cold   ``tapvane_rnm_ff_cold.svh``  ``TAPVANE_RNM_FF_COLD`` 0.575     9.482       14.75
+ff_hot    ``tapvane_rnm_ff_hot.svh``   ``TAPVANE_RNM_FF_HOT``  0.573     9.492       11.55
 ========= ============================ ======================= ========= =========== ==========
 
 The files come from the model bench's fit on the extracted ``ota_core`` with
@@ -430,17 +435,23 @@ Every row of the specification and every row of the gain steps is met in
 the sign-off run named in the tables. Four budgets of the architecture are
 missed while the rows that they serve are met, and they stand on the pending
 list with their best figures. Each had at least three recorded attempts, and
-each is out of reach in this architecture. The I/Q pair is not built yet.
+each is out of reach in this architecture. The drawn core's area is over its
+budget too (55,163 um2 against 50,000 um2), and no attempt has yet been made
+to cut it. The I/Q pair's rows are met on transistors. Its model, its
+logic's bench and flow, and the drawn feedback, trim DAC and reference are
+not built yet.
 
 =================== ============ ========= ==========================================
 Budget              Present      Budget    Best attempt with every row met
 =================== ============ ========= ==========================================
-Supply current, tt  1.069 mA     0.84 mA   0.996 mA, held by the gain-error row
+Supply current, tt  1.091 mA     0.84 mA   0.996 mA, held by the gain-error row
 Set point, 1 sigma  2.90 mV      2 mV      2.47 mV, at a CM margin of 45.6 deg
 CMFB tail, ss_cold  0.237 V      0.25 V    0.278 V, only past the gm/ID limit of 4.5
-DM margin, gain 10  63.0 deg     65 deg    64.3 deg with the old resistor unit
+DM margin, gain 10  61.5 deg     65 deg    64.3 deg with the old resistor unit
 =================== ============ ========= ==========================================
 
 The note on the amplifier budgets records the attempts at the first three
 budgets and the note on the tap switch width those at the DM margin, all on
-the schematic.
+the schematic. The supply current and DM margin above are from a run of
+``supply`` and ``dm_loop`` at tt on the schematic after the input cascodes
+were added, and the set point's spread predates them.

@@ -206,8 +206,8 @@ Review of the signed-off channel and of the gain steps
 A reading of the signed-off channel found cases 18 to 21 under its passing
 sign-off, and a review of the plan for the gain steps and the I/Q pair, by a
 reviewer who had no part in it, found cases 22 to 25. Each was fixed in the
-plan before the gain steps were built. The I/Q pair is not built yet, so the
-parts of cases 23 and 24 that belong to it stand in ``signoff/pending``.
+plan before the gain steps were built. The parts of cases 23 and 24 that
+belong to the I/Q pair are covered by the pair's rows.
 
 .. list-table::
    :header-rows: 1
@@ -285,14 +285,15 @@ parts of cases 23 and 24 that belong to it stand in ``signoff/pending``.
        channel, 0.247 % from the kit's mismatch model.
      - A 400-unit Monte Carlo at tt gave 0.236 % (note on the resistor unit
        sigma). Rows ``gain_step_low`` and ``gain_step_high`` over 12 seeds.
-       The I/Q match rows come with the pair and are pending.
+       The I/Q match rows of case 33.
    * - 24
      - The closed-loop phase at 1 MHz is about f/K with K = 8.2 MHz, so
        2 % of bias mismatch between I and Q gives 0.59 deg at 3 sigma.
      - medium
      - Rows judged at 26 dB, and the reference mirrors grown about four
        times or moved to nfet_01v8.
-     - Not built: the pair and its bias splitter are pending.
+     - Row ``iq_gbw_match`` (``iq_split``, 12 seeds at tt) and the phase
+       rows of case 33.
    * - 25
      - At 26 dB the loop is overdamped, so the bandwidth is 0.46 of the
        gain-of-10 figure, about 4.1 MHz extracted, not 11/21 of it.
@@ -301,3 +302,94 @@ parts of cases 23 and 24 that belong to it stand in ``signoff/pending``.
        capacitance.
      - Row ``cl_bw_gains`` at every corner: 4.23 MHz at ss_hot at a gain
        of 20.
+
+Review of the gain steps as signed off and of the pair's margins
+----------------------------------------------------------------
+
+A reading of the signed-off gain steps, with short runs of ``gain_change``,
+``gain_steps`` and ``noise`` on the schematic, found cases 26 to 29, and a
+review of the plan for the pair's margins and the drawn channel found cases
+30 to 34. Case 29 belongs to the model, and cases 30 and 32 to the drawn
+feedback, trim DAC and reference, which are not built yet and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The switch-side plates ``wp`` and ``wn`` of the 14 dB capacitors
+       were joined only to the drains of M49 and M50, so they floated at
+       gains of 10 and 20. At ss_hot the first change to 5 after start-up
+       moved the output CM by 180 mV, and ``gain_change`` timed only a later
+       change and never 20 to 5.
+     - high
+     - Keepers M55 and M56 in ``ota_core`` hold each plate at ``hold``, a
+       replica of stage 1's output level, while its capacitor is out.
+       ``gain_change`` presets the plates to either rail until 5 us, then
+       times the first switch-in and every change, 20 to 5 included.
+     - Row ``gain_settle`` at every corner in the sign-off run, plates preset
+       to ``vss``: 0.160 us at worst (ss_hot). With the plates preset to
+       ``vdd`` the same bench at the five corners gave the same worst
+       (engineering note on the floating plates).
+   * - 27
+     - ``gain_5``, ``gain_10`` and ``gain_20`` were judged on nominal devices
+       only. At ff_hot over 12 seeds the gain at 20 spread from -0.108 to
+       -0.046 dB, mostly from the single Rin unit, which the step rows share
+       and so cannot see.
+     - medium
+     - Rin is a 2 by 2 series-parallel array of the unit (same value and
+       noise, half the sigma), and the three gain rows also run over 12
+       seeds.
+     - Rows ``gain_5_mismatch``, ``gain_10_mismatch`` and
+       ``gain_20_mismatch`` (12 seeds at tt): -0.019, -0.021 and -0.023 dB
+       at worst. ``make mismatch`` records the three gains over 12 seeds at
+       ff_hot.
+   * - 28
+     - The datasheet said that the input noise does not move with the
+       gain. At ss_hot ``noise`` gave 14.84 nV/rtHz at a gain of 5 against
+       13.74 at 10, because Rf's and the OTA's noise referred to the source
+       scale with 1/G and NG/G.
+     - low
+     - The datasheet says that the noise moves with the tap, and the noise
+       stretch row also runs at 5 and 20.
+     - Row ``noise_gains`` (stretch) at every corner: 14.84 nV/rtHz at a
+       gain of 5 at ss_hot, against 13.75 at 10 (``noise``).
+   * - 31
+     - ``trim_sar`` took the pins at the reset release, so a start-up with
+       ``g1 g0`` at 10 searched at 14 dB, where the comparator's offset
+       referred to the source doubles and the offset budget after trim sums
+       to 1.11 mV.
+     - high
+     - ``trim_gain`` drives 00 (20 dB) from the release until ``done`` and
+       the registered pins after it.
+     - Rows ``search_at_20db`` (0 V on both gain lines during the search,
+       started at 5 and at 20) and ``offset_trimmed_14db`` (0.249 mV at
+       worst, ss_hot) at every corner, and the gain-register cases of
+       ``tests/logic``.
+   * - 33
+     - With about 2 % of bias mismatch between I and Q, the phase difference
+       at 1 MHz reaches 0.66 to 0.77 deg at 3 sigma. A smaller Miller
+       capacitor at 26 dB would have taken the CM loop below its row.
+     - high
+     - ``iref_split`` and the bias bank's mirrors sized for about 0.9 % of
+       gain-bandwidth difference (1 sigma), with the Miller capacitors left
+       as they are.
+     - Rows ``iq_gbw_match`` (0.63 %, 1 sigma of 12 seeds at tt) and
+       ``iq_phase_match`` (-0.150 to +0.198 deg, mean plus and minus 3
+       sigma), with ``iq_image_rejection`` at 58.2 dB at worst.
+   * - 34
+     - With one Rin unit the pair's gain difference is 0.093 dB at 3 sigma,
+       and the channel's mean at 26 dB at ff_hot (-0.082 dB) leaves the
+       worst of 12 seeds at about -0.100 dB even with the 2 by 2 array.
+     - medium
+     - Rin's 2 by 2 array, and A0 raised at ff_hot so that the mean at
+       26 dB stays within 0.06 dB at every corner.
+     - Row ``iq_gain_match`` (-0.028 to +0.032 dB, mean plus and minus 3
+       sigma of 12 seeds at tt) and rows ``gain_5`` to ``gain_20`` at every
+       corner: the mean at 26 dB is -0.029 dB at worst (ff_hot).

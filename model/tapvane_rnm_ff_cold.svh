@@ -2,22 +2,22 @@
 // Collected by model/corners.tcl from signoff run signoff/tapvane.toml (extracted ota_core, other leaves schematic).
 `ifndef TAPVANE_RNM_FF_COLD
 `define TAPVANE_RNM_FF_COLD \
-    .A0(2391.98), \
-    .FP2_HZ(2.413587e+07), \
-    .FU_HZ(9.0661e+07), \
-    .FZ_HZ(-5.819585e+07), \
-    .IDD_AMPLIFIER(0.000979276), \
+    .A0(11717.34), \
+    .FP2_HZ(2.160195e+07), \
+    .FU_HZ(9.02965e+07), \
+    .FZ_HZ(-5.513209e+07), \
+    .IDD_AMPLIFIER(0.00100403), \
     .IDD_BANK(1e-05), \
-    .IDD_PREAMP(1.97294e-05), \
-    .IDD_TRIM(6.633e-05), \
-    .IHALF(1.44528e-07), \
-    .IU(2.97817e-07), \
-    .K3(0.1543574), \
+    .IDD_PREAMP(1.95569e-05), \
+    .IDD_TRIM(6.6222e-05), \
+    .IHALF(1.44526e-07), \
+    .IU(2.97814e-07), \
+    .K3(0.630619), \
     .R_F(9162.8), \
     .R_IN(915.453), \
-    .VOCM_SETPOINT(-0.00183197), \
-    .VOCM_SHIFT(-0.000408786), \
-    .VOD_MAX(1.93505), \
-    .VOS(2.35939e-12), \
-    .VTRIP(5.5451e-16)
+    .VOCM_SETPOINT(-0.00293525), \
+    .VOCM_SHIFT(-0.000589239), \
+    .VOD_MAX(1.93452), \
+    .VOS(4.53492e-13), \
+    .VTRIP(-2.44873e-16)
 `endif

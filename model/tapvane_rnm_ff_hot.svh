@@ -2,22 +2,22 @@
 // Collected by model/corners.tcl from signoff run signoff/tapvane.toml (extracted ota_core, other leaves schematic).
 `ifndef TAPVANE_RNM_FF_HOT
 `define TAPVANE_RNM_FF_HOT \
-    .A0(1824.101), \
-    .FP2_HZ(2.318356e+07), \
-    .FU_HZ(7.196046e+07), \
-    .FZ_HZ(-4.875615e+07), \
-    .IDD_AMPLIFIER(0.00103723), \
+    .A0(5265.646), \
+    .FP2_HZ(2.124869e+07), \
+    .FU_HZ(7.14459e+07), \
+    .FZ_HZ(-4.667937e+07), \
+    .IDD_AMPLIFIER(0.00106061), \
     .IDD_BANK(1e-05), \
-    .IDD_PREAMP(1.99395e-05), \
-    .IDD_TRIM(6.38208e-05), \
-    .IHALF(1.36191e-07), \
-    .IU(2.83269e-07), \
-    .K3(0.1286762), \
+    .IDD_PREAMP(1.97221e-05), \
+    .IDD_TRIM(6.36833e-05), \
+    .IHALF(1.36189e-07), \
+    .IU(2.83264e-07), \
+    .K3(0.3224172), \
     .R_F(9614.22), \
     .R_IN(960.888), \
-    .VOCM_SETPOINT(-0.00189569), \
-    .VOCM_SHIFT(0.00062338), \
-    .VOD_MAX(1.92091), \
-    .VOS(5.91504e-12), \
-    .VTRIP(-1.49689e-17)
+    .VOCM_SETPOINT(8.54464e-05), \
+    .VOCM_SHIFT(0.000713178), \
+    .VOD_MAX(1.91852), \
+    .VOS(-3.68556e-12), \
+    .VTRIP(1.03828e-16)
 `endif

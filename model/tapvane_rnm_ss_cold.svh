@@ -2,22 +2,22 @@
 // Collected by model/corners.tcl from signoff run signoff/tapvane.toml (extracted ota_core, other leaves schematic).
 `ifndef TAPVANE_RNM_SS_COLD
 `define TAPVANE_RNM_SS_COLD \
-    .A0(2733.679), \
-    .FP2_HZ(1.971705e+07), \
-    .FU_HZ(7.653277e+07), \
-    .FZ_HZ(-6.746886e+07), \
-    .IDD_AMPLIFIER(0.000967898), \
+    .A0(17033.19), \
+    .FP2_HZ(1.773092e+07), \
+    .FU_HZ(7.624164e+07), \
+    .FZ_HZ(-6.299327e+07), \
+    .IDD_AMPLIFIER(0.000993136), \
     .IDD_BANK(1e-05), \
-    .IDD_PREAMP(1.94014e-05), \
-    .IDD_TRIM(5.21973e-05), \
-    .IHALF(1.06793e-07), \
+    .IDD_PREAMP(1.93785e-05), \
+    .IDD_TRIM(5.21827e-05), \
+    .IHALF(1.06792e-07), \
     .IU(2.18409e-07), \
-    .K3(0.3203199), \
+    .K3(1.777075), \
     .R_F(12449.1), \
     .R_IN(1240.63), \
-    .VOCM_SETPOINT(0.000552476), \
-    .VOCM_SHIFT(0.000579783), \
-    .VOD_MAX(1.57865), \
-    .VOS(3.28714e-12), \
-    .VTRIP(7.542e-17)
+    .VOCM_SETPOINT(0.00217594), \
+    .VOCM_SHIFT(0.000766474), \
+    .VOD_MAX(1.57755), \
+    .VOS(-2.84001e-12), \
+    .VTRIP(6.14369e-17)
 `endif

@@ -2,22 +2,22 @@
 // Collected by model/corners.tcl from signoff run signoff/tapvane.toml (extracted ota_core, other leaves schematic).
 `ifndef TAPVANE_RNM_SS_HOT
 `define TAPVANE_RNM_SS_HOT \
-    .A0(2595.722), \
-    .FP2_HZ(1.902604e+07), \
-    .FU_HZ(6.107133e+07), \
-    .FZ_HZ(-5.451317e+07), \
-    .IDD_AMPLIFIER(0.00102469), \
+    .A0(13958.3), \
+    .FP2_HZ(1.749297e+07), \
+    .FU_HZ(6.065529e+07), \
+    .FZ_HZ(-5.202526e+07), \
+    .IDD_AMPLIFIER(0.00104842), \
     .IDD_BANK(1e-05), \
-    .IDD_PREAMP(1.96385e-05), \
-    .IDD_TRIM(5.04974e-05), \
-    .IHALF(1.011e-07), \
-    .IU(2.0896e-07), \
-    .K3(0.1872038), \
+    .IDD_PREAMP(1.95631e-05), \
+    .IDD_TRIM(5.04498e-05), \
+    .IHALF(1.01099e-07), \
+    .IU(2.08959e-07), \
+    .K3(0.8081119), \
     .R_F(12821.6), \
     .R_IN(1280.89), \
-    .VOCM_SETPOINT(0.00128545), \
-    .VOCM_SHIFT(0.0021532), \
-    .VOD_MAX(1.41459), \
-    .VOS(2.08189e-12), \
-    .VTRIP(-2.06164e-16)
+    .VOCM_SETPOINT(0.00412775), \
+    .VOCM_SHIFT(0.00216847), \
+    .VOD_MAX(1.39185), \
+    .VOS(-1.39872e-12), \
+    .VTRIP(-2.5307e-16)
 `endif

@@ -2,22 +2,22 @@
 // Collected by model/corners.tcl from signoff run signoff/tapvane.toml (extracted ota_core, other leaves schematic).
 `ifndef TAPVANE_RNM_TT
 `define TAPVANE_RNM_TT \
-    .A0(2514.554), \
-    .FP2_HZ(2.134052e+07), \
-    .FU_HZ(7.444382e+07), \
-    .FZ_HZ(-5.633553e+07), \
-    .IDD_AMPLIFIER(0.00100236), \
+    .A0(13309.66), \
+    .FP2_HZ(1.932803e+07), \
+    .FU_HZ(7.400956e+07), \
+    .FZ_HZ(-5.390596e+07), \
+    .IDD_AMPLIFIER(0.0010265), \
     .IDD_BANK(1e-05), \
-    .IDD_PREAMP(1.96829e-05), \
-    .IDD_TRIM(5.73193e-05), \
-    .IHALF(1.19888e-07), \
-    .IU(2.47183e-07), \
-    .K3(0.1632786), \
+    .IDD_PREAMP(1.95634e-05), \
+    .IDD_TRIM(5.72443e-05), \
+    .IHALF(1.19887e-07), \
+    .IU(2.47181e-07), \
+    .K3(0.733452), \
     .R_F(10947.4), \
     .R_IN(1093.64), \
-    .VOCM_SETPOINT(-0.000747078), \
-    .VOCM_SHIFT(0.000335232), \
-    .VOD_MAX(1.75463), \
-    .VOS(6.93966e-12), \
-    .VTRIP(1.55821e-16)
+    .VOCM_SETPOINT(-1.15703e-05), \
+    .VOCM_SHIFT(0.000369195), \
+    .VOD_MAX(1.75407), \
+    .VOS(-4.09561e-12), \
+    .VTRIP(2.53536e-16)
 `endif

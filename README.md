@@ -61,7 +61,8 @@ datasheet's tables are written by scripts from the runs they name.
 ## Results
 
 Every figure below comes from one `signoff run signoff/tapvane.toml` on this
-machine (2026-12-25), which ends SIGNOFF PASS, with `ota_core` simulated from
+machine (2026-12-26, after the I/Q pair, the input cascodes and the plate
+keepers), which ends SIGNOFF PASS, with `ota_core` simulated from
 its extraction (capacitance only) and the other leaves on their schematic
 netlists with their estimated wire loads. The model rows come from the
 real-number model fitted at each corner, and the logic rows from Icarus and
@@ -72,79 +73,118 @@ every corner.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Closed-loop bandwidth, gain of 10 | >= 3 MHz | 12.00 MHz | 9.40 MHz | ss_hot |
-| Differential-loop phase margin | >= 55 deg | 64.7 deg | 62.3 deg | ff_cold |
-| Common-mode-loop phase margin | >= 45 deg | 62.8 deg | 59.0 deg | ff_cold |
+| Closed-loop bandwidth, gain of 10 | >= 3 MHz | 11.98 MHz | 9.42 MHz | ss_hot |
+| Differential-loop phase margin | >= 55 deg | 63.3 deg | 60.5 deg | ff_cold |
+| Common-mode-loop phase margin | >= 45 deg | 59.9 deg | 55.7 deg | ff_cold |
 | Trim reference phase margin | >= 45 deg | 67.3 deg | 63.0 deg | ss_cold |
 | Trim range at the input, shorter end | >= 15.75 mV | 17.66 mV | 17.37 mV | ss_hot |
-| Offset after trim, 12 seeds | <= 1 mV | | 0.177 mV | tt seed 11 |
-| Offset before trim, sigma of 12 seeds | reported | 0.356 mV | | |
-| Whole channel, offset after start-up and trim | <= 1 mV | 0.165 mV | 0.249 mV | ss_hot |
-| Output CM shift at 1 Vpp | <= 15 mV | 0.75 mV | 3.43 mV | ss_hot |
-| Output CM shift at 1 Vpp, 12 seeds | <= 15 mV | | 7.11 mV | tt seed 8 |
-| HD3 at 1 Vpp and 1 MHz | <= -50 dBc | -74.7 dBc | -65.9 dBc | ss_hot |
-| Supply current, trim idle | <= 1.2 mA | 1.069 mA | | tt only |
-| Start-up from the supply ramp | <= 5 us | 0.96 us | 1.06 us | ss_hot |
-| Start-up, 12 seeds | <= 5 us | | 1.01 us | tt seed 3 |
+| Offset after trim, 12 seeds | <= 1 mV | | 0.350 mV | tt seed 4 |
+| Offset before trim, sigma of 12 seeds | reported | 0.391 mV | | |
+| Whole channel, offset after start-up and trim | <= 1 mV | 0.165 mV | 0.250 mV | ss_hot |
+| Output CM shift at 1 Vpp | <= 15 mV | 0.36 mV | 6.29 mV | ss_hot |
+| Output CM shift at 1 Vpp, 12 seeds | <= 15 mV | | 9.80 mV | tt seed 1 |
+| HD3 at 1 Vpp and 1 MHz | <= -50 dBc | -77.5 dBc | -71.1 dBc | ss_hot |
+| Supply current, trim idle | <= 1.2 mA | 1.093 mA | | tt only |
+| Start-up from the supply ramp | <= 5 us | 1.62 us | 1.79 us | ss_hot |
+| Start-up, 12 seeds | <= 5 us | | 1.79 us | tt seed 1 |
 | Input noise at 1 MHz (stretch) | <= 15 nV/rtHz | 11.6 | 13.7 | ss_hot |
-| Gain error from the pins (stretch) | <= 0.5 % | 0.43 % | | tt only |
-| Tone gain over 10 Rin/(Rin + Rs) | 0.97 to 1.03 | 0.995 | 0.993 | ff_hot |
+| Gain error from the pins (stretch) | <= 0.5 % | 0.083 % | | tt only |
+| Tone gain over 10 Rin/(Rin + Rs) | 0.97 to 1.03 | 0.999 | 0.997 | ff_hot |
 | Search end against the nearest code, +5.1 mV and -5.1 mV | 0 codes | 0 and 0 | | tt only |
 | Residual after trim, +5.1 mV and -5.1 mV | <= 0.57 mV | 0.165 and 0.127 mV | | tt only |
-| Residual after trim, +15.5 mV and -15.5 mV | <= 1 mV | | 0.135 and 0.202 mV | ff_cold, ss_hot |
-| Top sense device VDS - VDSAT at the 1.15 V peak | >= 50 mV | 348 mV | 67.9 mV | ss_cold |
+| Residual after trim, +15.5 mV and -15.5 mV | <= 1 mV | | 0.135 and 0.201 mV | ff_cold, ss_hot |
+| Top sense device VDS - VDSAT at the 1.15 V peak | >= 50 mV | 349 mV | 68.4 mV | ss_cold |
 | Comparator offset, 12 seeds | within +/-3 mV | | +1.58 mV | tt seed 9 |
 | Comparator offset, mean -/+ 3 sigma of 12 seeds | within +/-2.5 mV | | -1.91 to +2.31 mV | tt |
 | Comparator offset, mean of 12 seeds | within +/-0.5 mV | | +0.20 mV | tt |
 | Trim DAC DNL | <= 0.3 LSB | 0.017 LSB | 0.030 LSB | ss_cold |
 | Trim DAC DNL, 12 seeds | <= 0.3 LSB | | 0.110 LSB | tt seed 5 |
-| Trim error left by the unit current settling | <= 0.027 mV | 0.0002 mV | 0.0017 mV | ss_hot |
-| Model's closed-loop bandwidth | >= 3 MHz | 11.59 MHz | 9.07 MHz | ss_hot |
-| Model against the transistors' bandwidth | <= 10 % | 3.5 % | 3.7 % | ss_cold |
+| Trim error left by the unit current settling | <= 0.027 mV | 0.0007 mV | 0.0048 mV | ss_hot |
+| Model's closed-loop bandwidth | >= 3 MHz | 11.59 MHz | 9.10 MHz | ss_hot |
+| Model against the transistors' bandwidth | <= 10 % | 3.3 % | 3.7 % | ss_cold |
 | Failed checks of the logic's bench around the model (Icarus) | 0 | 0 of 1890 | | |
 | Trim logic outputs unknown after reset (Icarus) | 0 | 0 | | |
-| Trim logic after OpenROAD: violations, setup and hold slack | 0, >= 0, >= 0 | 0, 98.4 ns, 0.210 ns | | slow and fast, 5 % derate |
+| Trim logic after OpenROAD: violations, setup and hold slack | 0, >= 0, >= 0 | 0, 98.4 ns, 0.213 ns | | slow and fast, 5 % derate |
 
 The rows at the other gains are the project's own, from the same run.
 
 | Row at gains of 5 and 20 | Limit | Gain of 5, tt | Gain of 20, tt | Worst |
 |---|---|---|---|---|
-| Closed-loop bandwidth from the source | >= 3 MHz | 12.41 MHz | 5.39 MHz | 4.23 MHz, 20, ss_hot |
-| Differential-loop phase margin | >= 55 deg | 65.5 deg | 74.7 deg | 63.0 deg, 5, ff_cold |
-| Common-mode-loop phase margin | >= 45 deg | 73.2 deg | 62.2 deg | 58.1 deg, 20, ff_cold |
-| HD3 at 1 Vpp and 1 MHz | <= -50 dBc | -73.2 dBc | -73.2 dBc | -63.0 dBc, 20, ss_hot |
-| Output CM shift at 1 Vpp | <= 15 mV | 0.75 mV | 0.75 mV | 3.47 mV, 5, ss_hot |
-| Whole channel calibrating at 20, offset after trim | <= 1 mV | | 0.165 mV | 0.251 mV, ss_hot |
-| Gain from the pins against 5, 10 and 20 | +/-0.1 dB | -0.027 dB | -0.061 dB | -0.082 dB, 20, ff_hot |
-| Step 5 to 10 and 10 to 20, 12 seeds | 5.97 to 6.07 dB | | | 6.005 to 6.017 and 5.988 to 6.003 dB |
-| Offset at 5 and 20 with the code found at 10, 12 seeds | <= 1 mV | | | 0.210 and 0.162 mV, tt seed 11 |
-| Output settled within 1 % after a gain change | <= 1 us | 0.126 us | | 0.164 us, ss_hot |
+| Closed-loop bandwidth from the source | >= 3 MHz | 12.61 MHz | 5.38 MHz | 4.21 MHz, 20, ss_hot |
+| Differential-loop phase margin | >= 55 deg | 64.1 deg | 73.5 deg | 61.3 deg, 5, ff_cold |
+| Common-mode-loop phase margin | >= 45 deg | 71.8 deg | 59.5 deg | 55.0 deg, 20, ff_cold |
+| HD3 at 1 Vpp and 1 MHz | <= -50 dBc | -76.2 dBc | -76.6 dBc | -68.5 dBc, 20, ss_hot |
+| Output CM shift at 1 Vpp | <= 15 mV | 0.40 mV | 0.35 mV | 6.34 mV, 5, ss_hot |
+| Whole channel started at 20, offset after trim | <= 1 mV | | 0.165 mV | 0.251 mV, ss_hot |
+| Whole channel started at 5, offset after trim | <= 1 mV | | | 0.249 mV, ss_hot |
+| Either gain line during the search, started at 5 or 20 | <= 0.1 V | 0 V | 0 V | 0 V at every corner |
+| Gain from the pins against 5, 10 and 20 | +/-0.1 dB | -0.005 dB | -0.011 dB | -0.029 dB, 20, ff_hot |
+| Gain from the pins, 12 seeds, at 5, 10 and 20 | +/-0.1 dB | | | -0.019, -0.021 and -0.023 dB |
+| Step 5 to 10 and 10 to 20, 12 seeds | 5.97 to 6.07 dB | | | 6.013 to 6.030 and 6.008 to 6.027 dB |
+| Offset at 5 and 20 with the code found at 10, 12 seeds | <= 1 mV | | | 0.367 and 0.341 mV, tt seed 4 |
+| Output settled within 1 % after a gain change, plates preset to a rail | <= 1 us | | | 0.160 us, ss_hot |
+| Input noise at 1 MHz (stretch) | <= 15 nV/rtHz | 12.5 | 11.1 | 14.8, 5, ss_hot |
+
+The gain at 10 from the pins is -0.007 dB at tt, so the three gains track
+within 0.024 dB at every corner. `gain_settle` covers the first switch-in of
+the 14 dB capacitors with their plates preset to `vss` (the run's default)
+and every change after it, 20 to 5 included; the same bench at every
+corner with the plates preset to `vdd` (`--at plate=1`) was run outside the
+sign-off run (engineering note "Floating plates of the 14 dB capacitors").
+
+The I/Q pair's rows are the project's own, from the same run, with each
+channel's `ota_core` from its extraction. The match rows are judged at
+26 dB, where the phase at 1 MHz is largest, as mean plus and minus
+3 sigma of 12 seeds at tt.
+
+| Row of the pair | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| OTA gain-bandwidth of I against Q, 1 sigma of 12 seeds | <= 0.9 % | 0.63 % | | tt |
+| I/Q gain difference at 1 MHz, mean +/- 3 sigma | +/-0.1 dB | -0.028 to +0.032 dB | | tt |
+| I/Q phase difference at 1 MHz, mean +/- 3 sigma | +/-0.5 deg | -0.150 to +0.198 deg | | tt |
+| Image rejection, every seed | >= 40 dB | | 58.2 dB | tt seed 6 |
+| I/Q difference without mismatch | as above | 0 dB, 0 deg | 0 dB, 0 deg | every corner |
+| Both channels calibrating at once, +15.5 mV on I and -15.5 mV on Q | <= 1 mV | | 0.196 and 0.200 mV | ff_hot, ss_hot |
+| `done` after the pair's search | high | high | high | every corner |
+| Supply current of the pair, trims idle, clock running | <= 2.4 mA | 2.193 mA | | tt only |
+| Q's output at 1 MHz against I's 1 Vpp, shared sources of the stated impedance | <= -60 dB | -152.7 dB | -141.1 dB | ss_hot |
+| The same, 12 seeds | <= -60 dB | | -131.3 dB | tt seed 12 |
+
+Without mismatch the two channels are the same netlist with the same
+stimulus, so their difference is zero to the simulator's precision. A
+systematic difference will come only from a drawn pair. The crosstalk rows
+hold the supply (1 Ohm), `vcm` (1 kOhm) and `iref` (1 MOhm in parallel with
+the 10 uA) of the datasheet's operating conditions, and Q rejects the
+shared ripple as common mode, so the seeded row is the one that sees a
+coupling path.
 
 The loop margins are measured in their decks from the two injections with
 complex `let` and `meas ac`, and HD3 with `fourier` over the last whole
 period. The channel benches start from a 1 us supply ramp. At tt with
 +5.1 mV planted the search ends at code 40 and with -5.1 mV at code 22, the
-codes nearest to the untrimmed offset. The gain is 9.96 from the pins and
-9.52 from the mixer's 50 Ohm (`closed_loop` at tt, extracted core).
+codes nearest to the untrimmed offset. The gain from the pins is 0.083 % below 10
+at tt (`closed_loop`, extracted core).
 
 The run's four planted faults are caught: the comparator's inputs swapped
-in the channel (`function_tt`), the OTA bias branch drawn at a quarter of
-its width (`model_cl_bw`, the model's bandwidth falls to 1.82 MHz at
-ss_hot), the half unit left on after `done` (`logic_bench`) and the 14 dB
-capacitors' switch decoded from `gain0` instead of `gain1` (`dm_pm_gains`,
-48.4 deg at ff_cold at a gain of 5 in a run of that bench on a patched
-copy).
+in the channel (`function_tt`, 22.8 mV after trim at tt), the OTA bias
+branch drawn at a quarter of its width (`model_cl_bw`, the model's
+bandwidth falls to 1.84 MHz at ss_hot), the half unit left on after `done`
+(`logic_bench`, 411 failed checks) and the 14 dB capacitors' switch decoded
+from `gain0` instead of `gain1` (`dm_pm_gains`, 46.2 deg at ff_cold at a
+gain of 5). The pair's logic has no planted fault yet (`signoff/pending`).
 
 The drawn core has its own configuration, `signoff/ota_core.toml`, whose run
 ends SIGNOFF PASS: zero DRC errors in the KLayout deck and Magic's full
-rules, an LVS match, 47,826 um2, and a gain-bandwidth on the one-pole slope
+rules, an LVS match, 55,163 um2 (over the architecture's 50,000 um2 budget,
+listed in `signoff/pending`), and a gain-bandwidth on the one-pole slope
 (|A| f at 1 MHz, inputs driven through the summing nodes' impedance) of
-60.9 MHz at worst (ss_hot) against the 45 MHz row, on the extraction. Its
+60.4 MHz at worst (ss_hot) against the 45 MHz row, on the extraction. Its
 planted layout fault (a drain strap of the input quad on the other side) is
 caught by LVS.
 
-`make mismatch` runs `channel`, `cm_shift`, `comparator` and `startup` at tt
-over 100 fixed seeds, and `make crossings` runs the block benches at six
+`make mismatch` runs `channel`, `cm_shift`, `comparator`, `startup` and
+`iq_match` at tt over 100 fixed seeds, and `gain_steps` over 12 seeds at
+ff_hot, and `make crossings` runs the block benches at six
 crossings of the corner ranges. Their tables are records, misses included.
 `make records` runs the model at each corner's fit for the whole trim
 transfer, the calibration of planted offsets across and beyond the range and
@@ -154,11 +194,15 @@ table Mismatch over 100 seeds was not: it comes from the channel before the
 gain steps and the new resistor unit.
 
 `signoff/pending` holds four budgets of the architecture that are missed
-while the rows they serve are met: the supply current (1.069 mA against
-0.84 mA), the spread of the CM set point over mismatch, the CMFB tail node
-at ss_cold and the DM margin at a gain of 10 (63.0 deg against 65 deg at tt
-on the schematic). Each has at least three recorded attempts and stands with
-its best figure. It also lists the I/Q pair, which is not built yet.
+while the rows they serve are met: the supply current (1.091 mA against
+0.84 mA at tt on the schematic), the spread of the CM set point over
+mismatch, the CMFB tail node at ss_cold and the DM margin at a gain of 10
+(61.5 deg against 65 deg at tt on the schematic). Each has at least three
+recorded attempts and stands with its best figure. It lists the drawn
+core's area (55,163 um2 against 50,000 um2), which no attempt has yet tried
+to cut, and the parts not built yet: the pair's model, the pair logic's
+bench, flow and planted fault, the drawn feedback, trim DAC and trim
+reference, and the pair's macro.
 Two rows that the specification holds at typical only are missed at the
 crossings (the supply current, 1.216 mA at ff, 1.98 V, 85 C with the
 passives high, and the gain error, 0.607 % at ff, 1.62 V, 85 C with the
