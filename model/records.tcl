@@ -479,8 +479,9 @@ below the transistors'"
 
 # BENCH TIMES
 # A run's wall time is from its command file, written as the run starts, to
-# the last write of its log, in whole seconds. Returns a dict of bench to
-# {runs total longest}.
+# the last write of its log, in whole seconds. A deck bench logs to run.log
+# and a command bench (the model, logic and flow) to command.log. Returns a
+# dict of bench to {runs total longest}.
 proc records::bench_times {run} {
     set spec [file join $run spec]
     set folders [glob -nocomplain -type d -directory $spec */*]
@@ -489,9 +490,16 @@ proc records::bench_times {run} {
     }
     set times {}
     foreach folder $folders {
-        set log [file join $folder run.log]
-        if {![file exists $log] || ![file exists $log.cmd]} {
-            error "$folder holds no run.log with its command file"
+        set log ""
+        foreach name {run.log command.log} {
+            set candidate [file join $folder $name]
+            if {[file exists $candidate] && [file exists $candidate.cmd]} {
+                set log $candidate
+                break
+            }
+        }
+        if {$log eq ""} {
+            error "$folder holds no run.log or command.log with its command file"
         }
         set seconds [expr {[file mtime $log] - [file mtime $log.cmd]}]
         if {$seconds < 0} {

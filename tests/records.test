@@ -272,14 +272,14 @@ test main-no-core {a transistor run without a netlist of ota_core stops the reco
 
 # BENCH TIMES
 # A run folder whose command file is written at start and its log seconds later
-proc timed_run {run bench folder seconds} {
+proc timed_run {run bench folder seconds {log run.log}} {
     set path [file join $run spec $bench $folder]
     file mkdir $path
-    foreach name {run.log.cmd run.log} {
+    foreach name [list $log.cmd $log] {
         close [open [file join $path $name] w]
     }
-    file mtime [file join $path run.log.cmd] 1000000000
-    file mtime [file join $path run.log] [expr {1000000000 + $seconds}]
+    file mtime [file join $path $log.cmd] 1000000000
+    file mtime [file join $path $log] [expr {1000000000 + $seconds}]
 }
 
 test times-known {totals, counts and the longest run per bench} -body {
@@ -303,12 +303,21 @@ test times-order {the longest total comes first in either order of the folders} 
     list $first [lindex [records::longest [records::bench_times $run] 1] 0 0]
 } -result {beta alpha}
 
+test times-command {a command bench is timed from its command.log} -body {
+    set run [file join $scratch command]
+    timed_run $run model tt 120 command.log
+    timed_run $run model ss_hot 80 command.log
+    timed_run $run supply tt 3
+    set times [records::bench_times $run]
+    list [dict get $times model] [dict get $times supply]
+} -result {{2 200 120} {1 3 3}}
+
 test times-no-log {a run folder without its log fails} -body {
     set run [file join $scratch nolog]
     timed_run $run supply tt 3
     file mkdir [file join $run spec supply ss_hot]
     records::bench_times $run
-} -returnCodes error -match glob -result {*holds no run.log*}
+} -returnCodes error -match glob -result {*holds no run.log or command.log*}
 
 test times-no-runs {a run with no bench folders fails} -body {
     records::bench_times [file join $scratch empty]

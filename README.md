@@ -189,9 +189,18 @@ crossings of the corner ranges. Their tables are records, misses included.
 `make records` runs the model at each corner's fit for the whole trim
 transfer, the calibration of planted offsets across and beyond the range and
 a long output spectrum, and writes the table Model records, misses included.
-The crossings and model records were run again on the present cells. The
-table Mismatch over 100 seeds was not: it comes from the channel before the
-gain steps and the new resistor unit.
+The mismatch and crossings tables were run again on the present cells
+(2026-12-26). The model records were not: `make records` stops at ss_cold,
+where the model fitted to the cascoded core compresses its output to
+0.367 V of the 0.5 V record (engineering note "Model compression after the
+input cascodes", listed in `signoff/pending`), so the table Model records
+is from the cells before the cascodes. Over 100 seeds
+every row of `make mismatch` is met: the offset after trim is 0.397 mV at
+worst (0.398 mV sigma before trim), the comparator's offset -1.90 to
++2.16 mV as mean plus and minus 3 sigma, the I/Q gain and phase differences
+-0.034 to +0.036 dB and -0.200 to +0.200 deg, and the image rejection
+53.8 dB at worst. Over 12 seeds at ff_hot the gain at 20 is -0.040 dB at
+worst.
 
 `signoff/pending` holds four budgets of the architecture that are missed
 while the rows they serve are met: the supply current (1.091 mA against
@@ -203,13 +212,13 @@ core's area (55,163 um2 against 50,000 um2), which no attempt has yet tried
 to cut, and the parts not built yet: the pair's model, the pair logic's
 bench, flow and planted fault, the drawn feedback, trim DAC and trim
 reference, and the pair's macro.
-Two rows that the specification holds at typical only are missed at the
-crossings (the supply current, 1.216 mA at ff, 1.98 V, 85 C with the
-passives high, and the gain error, 0.607 % at ff, 1.62 V, 85 C with the
-passives low). The crossings table records them, and no limit judges them
-there. The rows at gains of 5 and 20 whose benches the crossings run (loop,
-HD3, CM shift and the channel at 20) are met there; `gain_steps` and
-`gain_change` were not run at the crossings.
+One row that the specification holds at typical only is missed at the
+crossings: the supply current, 1.239 mA at ff, 1.98 V, 85 C with the
+passives high. The gain error, missed there before the input cascodes, is
+0.201 % at worst. The crossings table records them, and no limit judges
+them there. The rows at gains of 5 and 20 whose benches the crossings run
+(loop, HD3, CM shift and the channel at 20) are met there; `gain_steps`,
+`gain_change` and the pair's benches were not run at the crossings.
 
 ## Running it
 
@@ -257,12 +266,24 @@ benches in parallel, and about 80 s in the OpenROAD flow of `make all`. The
 whole-channel transient (28 us at tt from a supply ramp, with the logic in
 d_cosim and the extracted core) took 25 s of CPU time at tt, within the 60 s
 budget of a run, and `gain_change` (38.5 us) 31 s, both ngspice alone on the
-decks of a `signoff sim` run. `make crossings` took about 9 min of wall time
-on 5 cores and `make records` and `make plots` about 4 min each on 2, run
-side by side. `make mismatch` took about 42 min on 7 cores when it was last
-run, before the gain steps.
+decks of a `signoff sim` run. `make crossings` took about 5 min of wall time
+on 5 cores and `make plots` about 4 min on 2, run side by side, and
+`make mismatch` about 19 min on 7 cores with the pair.
 
-Those times predate the faster `cm_shift`, channel and `comparator` benches
-(engineering note "Bench run time"). Their runs in CI fell from about 97 to
-about 17 CPU minutes, and the channel transient now ends at 24.55 us.
-`.ci/run` has not been timed since.
+The five benches that took the most wall time in the sign-off run of
+2026-12-26 (`signoff run signoff/tapvane.toml`, 8 min 58 s of wall time on
+8 cores), each run timed from its command file to the last write of its
+log and the runs of one bench added up:
+
+| Bench | Runs | Total (s) | Longest run (s) |
+|---|---|---|---|
+| `iq_crosstalk` | 17 | 716 | 55 |
+| `gain_change` | 17 | 691 | 50 |
+| `channel` | 27 | 684 | 30 |
+| `iq_channel` | 5 | 423 | 101 |
+| `hd3` | 15 | 167 | 13 |
+
+`cm_shift` (481-point DC sweep, 158 to 176 s a run before) and `comparator`
+now find their figures from separate operating points and shorter runs
+(engineering note "Bench run time"), and the channel transient ends at
+24.55 us.
