@@ -260,13 +260,15 @@ only Python and Ruby macros, so this one script is not Tcl).
 
 ## Run times
 
-On this machine (8 cores, 23 GB), `.ci/run` on a clean clone took 18 min 37 s
-of wall time, nearly all of it in the two `signoff run`s, which run the
-benches in parallel, and about 80 s in the OpenROAD flow of `make all`. The
-whole-channel transient (28 us at tt from a supply ramp, with the logic in
-d_cosim and the extracted core) took 25 s of CPU time at tt, within the 60 s
-budget of a run, and `gain_change` (38.5 us) 31 s, both ngspice alone on the
-decks of a `signoff sim` run. `make crossings` took about 5 min of wall time
+On this machine (8 cores, 23 GB), `.ci/run` on a clean clone of commit
+0d2b9a5 took 13 min 8 s of wall time with the I/Q pair, nearly all of it in
+the two `signoff run`s, which run the benches in parallel, and about 80 s
+in the OpenROAD flow of `make all`. It took 18 min 37 s before the pair,
+with the slower `cm_shift`, channel and `comparator` benches. In the
+sign-off run the longest run of `channel` took 30 s of wall time and of
+`iq_channel`, the pair's calibration, 101 s, with the benches sharing the
+cores. The channel's CPU time alone against the architecture's 60 s budget
+was not measured again after the shorter transient. `make crossings` took about 5 min of wall time
 on 5 cores and `make plots` about 4 min on 2, run side by side, and
 `make mismatch` about 19 min on 7 cores with the pair.
 
