@@ -32,9 +32,10 @@ end
 * A DC sweep of the loop falls back to gmin stepping at every point, so each
 * crossing is found by secant steps between separate operating points
 * instead. These vectors are made before the first analysis, so they live in
-* the const plot and keep their values across the operating points. The
-* output is held to 10 uV of each crossing, where the shift moves by about
-* 10 nV, and the source is kept within +/-0.12 V.
+* the const plot and keep their values across the operating points. A failed
+* op still makes a plot, with no node in it, so the deck stops when the
+* output cannot be read. The output is held to 10 uV of each crossing, where
+* the shift moves by about 10 nV, and the source is kept within +/-0.12 V.
 let span = 0.12
 let tolerance = 10u
 let source = -0.05
@@ -42,9 +43,15 @@ let outputs = vector(2)
 let index = 0
 while index < 2
   alter vsd dc = source
+  let points_read = 0
   op
-  let vout_here = v(outp) - v(outn)
+  let points_read = length(v(outp))
+  if points_read = 0
+    echo "cm_shift: no operating point at $&source V at the source"
+    quit 1
+  end
   set point = $curplot
+  let vout_here = v(outp) - v(outn)
   setplot const
   let outputs[index] = {$point}.vout_here
   destroy $point
@@ -77,10 +84,16 @@ foreach target 0.5 0 -0.5
   let steps = 0
   while (abs(error) > tolerance) & (steps < 12) & (abs(source) <= span)
     alter vsd dc = source
+    let points_read = 0
     op
+    let points_read = length(v(outp))
+    if points_read = 0
+      echo "cm_shift: no operating point at $&source V at the source"
+      quit 1
+    end
+    set point = $curplot
     let vout_here = v(outp) - v(outn)
     let shift_here = (v(outp) + v(outn))/2 - 0.9
-    set point = $curplot
     setplot const
     let reached = {$point}.vout_here
     let found[index] = source

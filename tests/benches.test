@@ -555,6 +555,13 @@ test cm-shift-dead-ota {outputs held at vcm fail the deck} -body {
     list $status [figure $log shift_mv] [regexp {did not reach} $log]
 } -result {1 {} 1}
 
+test cm-shift-no-operating-point {an operating point that fails stops the deck} -body {
+    set clash [case_text amplifier_ideal.spice [list "rinternal internal vss {a0/1m}" \
+        "rinternal internal vss {a0/1m}\nvclash1 clash vss 1\nvclash2 clash vss 2" rout=200 rout=1m]]
+    lassign [run_bench benches/cm_shift.sp $clash] status log
+    list $status [figure $log shift_mv] [regexp {no operating point} $log]
+} -result {1 {} 1}
+
 # The plot sweep writes v-sweep, vout and shift for 241 points, and every
 # row must follow the stand-in's square law to within the sweep's Newton
 # tolerance, which leaves up to 4 uV.
